@@ -1,0 +1,35 @@
+tflna ring: oscillation dies after the test pin falls, Q code 15
+* ============================================================================
+* ring.sp  ringdown from a settled test-mode oscillation
+* ============================================================================
+* The kick starts the oscillation as in osc.sp. Test is held for 200 ns, long
+* enough for the swing to settle, and the envelope is read after its fall.
+
+.param ccode=0 qcode=15 test=0 edge=2n release=202n
+.include benches/fixture.spice
+
+* ---------------------------------------------------------------- test pin and kick
+Vtest  tests 0     pwl(0 0 {edge} 0 {edge+100p} {vdd} {release} {vdd} {release+100p} 0)
+Vkick  kick  0     pwl(0 0 {edge} 0 {edge+100p} 1)
+Ckick  kick  xdut.tp 1f
+
+* ---------------------------------------------------------------- source and load
+* The RF input sees its 50 ohm source as in use. With the input open, lna_in
+* loads the tank less and Q code 15 oscillates at ccode 0 on its own.
+Cip    inp   xp    10n
+Cin    inn   xn    10n
+Rsp    xp    0     50
+Rsn    xn    0     50
+Cop    outp  lp    10n
+Con    outn  ln    10n
+Rlp    lp    0     50
+Rln    ln    0     50
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(xdut.tp) v(xdut.tn)
+tran 10p 262n 0 10p
+wrdata ring.dat v(xdut.tp) v(xdut.tn)
+.endc
+.end

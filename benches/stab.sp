@@ -1,0 +1,25 @@
+tflna stab: mu of the differential two-port at Q code 15
+* ============================================================================
+* stab.sp  stability over 0.1 to 10 GHz, every capacitor code
+* ============================================================================
+
+.param ccode=0 qcode=15 test=0
+.include benches/fixture.spice
+.include benches/ports.spice
+Vtest  tests 0     {vdd*test}
+
+.control
+set wr_singlescale
+set wr_vecnames
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alterparam ccode=$code
+  reset
+  foreach k 1 2 3 4
+    alter v$k ac=1
+    ac dec 200 0.1e9 10e9
+    wrdata ac_c{$code}_p{$k}.dat v(p1) v(p2) v(p3) v(p4)
+    alter v$k ac=0
+  end
+end
+.endc
+.end

@@ -1,0 +1,17 @@
+Operating point falls back to a transient one
+=============================================
+
+**Seen.** The first AC run of the whole chain at tt printed "gmin stepping
+failed" and "source stepping failed", then took a transient operating point.
+The port DC blocks (10 nF) were left uncharged and ``outp`` read 0.64 V
+instead of 1.13 V. A later attempt stopped with "Transient op failed,
+timestep too small" and NaN on every node after the HBT model's temperature
+limiter received NaN.
+
+**Cause.** Many high-impedance bias nodes (base feeds of 0.1 to 1.4 Mohm,
+bank nodes on 100 kohm) and the thermal nodes of the self-heating npn13G2
+start from zero, and Newton iteration diverges before it reaches them.
+
+**Fix.** Every bench includes ``benches/fixture.spice``, which sets nodesets
+on the tank, the stage references, the pair reference and the outputs, and
+raises ``itl1`` to 500. The operating point then converges directly at tt.

@@ -1,0 +1,91 @@
+# ============================================================================
+# timing.py  edges, settling, envelope and tone fits
+# ============================================================================
+
+import numpy as np
+
+from meas.peak import vertex
+from meas.wrdata import MeasError
+
+
+# ---------------------------------------------------------------- edges
+def rising_edges(t, v, threshold):
+    """Times where v crosses threshold upwards, interpolated linearly."""
+    below = v < threshold
+    i = np.flatnonzero(below[:-1] & ~below[1:])
+    return t[i] + (threshold - v[i]) / (v[i + 1] - v[i]) * (t[i + 1] - t[i])
+
+
+def settling(edges, t_ref, tolerance=3e-3, tail=8):
+    """Settling instant and final period of the edges after t_ref.
+
+    The final period is the mean of the last tail periods. The record is
+    settled from the end of the last period that is off by more than
+    tolerance (relative), or from t_ref when no period is off."""
+    edges = edges[edges > t_ref]
+    periods = np.diff(edges)
+    if periods.size < 2 * tail:
+        raise MeasError(f"{periods.size} periods after "
+                        f"{t_ref * 1e9:.4g} ns, at least {2 * tail} needed")
+
+    final = periods[-tail:].mean()
+    off = np.flatnonzero(np.abs(periods - final) > tolerance * final)
+    if off.size == 0:
+        return t_ref, final
+    if off[-1] >= periods.size - tail:
+        raise MeasError(f"period not settled within {tolerance:.2%} "
+                        f"by the end of the record")
+    return edges[off[-1] + 1], final
+
+
+# ---------------------------------------------------------------- envelope
+def envelope(t, v):
+    """Peak of |v| in every whole half cycle of a sine about zero."""
+    positive = v >= 0
+    starts = np.flatnonzero(positive[:-1] != positive[1:]) + 1
+    times, peaks = [], []
+    for start, stop in zip(starts[:-1], starts[1:]):
+        k = start + int(np.argmax(np.abs(v[start:stop])))
+        if start < k < stop - 1:
+            when, height = vertex(t[k - 1:k + 2], np.abs(v[k - 1:k + 2]))
+        else:
+            when, height = t[k], abs(v[k])
+        times.append(when)
+        peaks.append(height)
+    if len(peaks) < 2:
+        raise MeasError("fewer than two half cycles in the record")
+    return np.array(times), np.array(peaks)
+
+
+def decay_db(t, v, start, stop):
+    """Envelope fall in dB from start to stop, interpolated in dB."""
+    times, peaks = envelope(t, v)
+    if start < times[0] or stop > times[-1]:
+        raise MeasError(f"envelope spans {times[0] * 1e9:.4g} to "
+                        f"{times[-1] * 1e9:.4g} ns, not {start * 1e9:.4g} to "
+                        f"{stop * 1e9:.4g} ns")
+    levels = np.interp([start, stop], times, 20 * np.log10(peaks))
+    return float(levels[0] - levels[1])
+
+
+# ---------------------------------------------------------------- tone fit
+def tone(t, v, freq, start):
+    """Phasor A of v = |A| cos(2 pi freq t + angle A) + offset, fitted over
+    the whole cycles from start to the end of the record."""
+    cycles = int(np.floor((t[-1] - start) * freq))
+    if start < t[0] or cycles < 1:
+        raise MeasError(f"no whole cycle of {freq / 1e9:.4g} GHz between "
+                        f"{start * 1e9:.4g} ns and the end of the record")
+
+    # Each sample is weighted by its share of time, because transient steps
+    # are uneven. A pure tone is then fitted exactly at any step size.
+    stop = start + cycles / freq
+    inside = (t >= start) & (t <= stop)
+    times, values = t[inside], v[inside]
+    steps = np.diff(times)
+    weights = np.sqrt(np.concatenate([steps, [0]]) + np.concatenate([[0], steps]))
+    phase = 2 * np.pi * freq * times
+    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones(times.size)])
+    (a, b, _), *_ = np.linalg.lstsq(basis * weights[:, None], values * weights,
+                                    rcond=None)
+    return complex(a, -b)

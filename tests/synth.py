@@ -1,0 +1,121 @@
+# ============================================================================
+# synth.py  synthetic bench files with known answers
+# ============================================================================
+
+import contextlib
+import io
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import meas.post
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# Single-ended waves to mixed-mode waves d1 d2 c1 c2, written out here on
+# its own so that the package conversion is checked against it.
+MIXED = np.array([[1, -1, 0, 0],
+                  [0, 0, 1, -1],
+                  [1, 1, 0, 0],
+                  [0, 0, 1, 1]]) / np.sqrt(2)
+
+HEADER = " frequency " + " ".join(f"v(p{i}) v(p{i})" for i in range(1, 5))
+
+
+# ---------------------------------------------------------------- ac files
+def single_ended(smm):
+    return MIXED.T @ smm @ MIXED
+
+
+def write_sweep(directory, f, s, stem="ac_p"):
+    """Write the four excitation files that give single-ended S."""
+    for k in range(4):
+        voltage = (s[:, :, k] + np.eye(4)[k]) / 2
+        columns = [f]
+        for i in range(4):
+            columns += [voltage[:, i].real, voltage[:, i].imag]
+        np.savetxt(Path(directory) / f"{stem}{k + 1}.dat",
+                   np.column_stack(columns), fmt="%.9e", header=HEADER,
+                   comments="")
+
+
+def bandpass(f, f0, q, top):
+    return top / (1 + 1j * q * (f / f0 - f0 / f))
+
+
+def band_edges(f0, q):
+    half = np.sqrt(1 + 1 / (4 * q * q))
+    return f0 * (half - 1 / (2 * q)), f0 * (half + 1 / (2 * q))
+
+
+def mixed(f, sdd21, sdd11=0.1, sdd22=0.1, sdd12=0.01, scd21=0.0):
+    smm = np.zeros((len(f), 4, 4), dtype=complex)
+    smm[:, 0, 0] = sdd11
+    smm[:, 1, 1] = sdd22
+    smm[:, 0, 1] = sdd12
+    smm[:, 1, 0] = sdd21
+    smm[:, 3, 0] = scd21
+    return smm
+
+
+# ---------------------------------------------------------------- transients
+def time_grid(stop, breakpoints=(), seed=1):
+    """Uneven steps of 5 to 15 ps, with breakpoints added as a simulator does."""
+    steps = np.random.default_rng(seed).uniform(5e-12, 15e-12,
+                                                int(stop / 5e-12))
+    t = np.concatenate([[0.0], np.cumsum(steps)])
+    t = np.concatenate([t[t < stop], [stop], breakpoints])
+    return np.unique(t[(t >= 0) & (t <= stop)])
+
+
+def write_wave(path, t, columns):
+    header = " time " + " ".join(columns)
+    np.savetxt(path, np.column_stack([t, *columns.values()]), fmt="%.12e",
+               header=header, comments="")
+
+
+def clock(periods, start, high=0.3, rise=50e-12, vddd=1.2):
+    """Rising edges and breakpoints of a clock whose rising edges cross
+    vddd/2 at start, start + periods[0] and so on. The clock is high for a
+    fraction of each period and stays high after the last edge."""
+    edges = start + np.concatenate([[0.0], np.cumsum(periods)])
+    times, levels = [0.0], [0.0]
+    for edge, period in zip(edges, list(periods) + [None]):
+        times += [edge - rise / 2, edge + rise / 2]
+        levels += [0.0, vddd]
+        if period is not None:
+            fall = edge + high * period
+            times += [fall - rise / 2, fall + rise / 2]
+            levels += [vddd, 0.0]
+    return edges, np.array(times), np.array(levels)
+
+
+# ---------------------------------------------------------------- post
+def figures_of(code, stdout):
+    figures = {}
+    if code == 0:
+        for line in stdout.splitlines():
+            name, value = line.split(" = ")
+            figures[name] = float(value)
+    return figures
+
+
+def post(*args):
+    """Run meas.post in this process: exit code, figures and error text."""
+    argv = [str(arg) for arg in args]
+    stdout, stderr = io.StringIO(), io.StringIO()
+    with contextlib.redirect_stdout(stdout), contextlib.redirect_stderr(stderr):
+        try:
+            code = meas.post.main(argv)
+        except SystemExit as exit:
+            code = exit.code
+    return code, figures_of(code, stdout.getvalue()), stderr.getvalue()
+
+
+def post_command(*args):
+    """The same through python3 -m meas.post, for the real exit code."""
+    run = subprocess.run([sys.executable, "-m", "meas.post", *map(str, args)],
+                         cwd=ROOT, capture_output=True, text=True, timeout=60)
+    return run.returncode, figures_of(run.returncode, run.stdout), run.stderr

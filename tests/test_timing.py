@@ -1,0 +1,101 @@
+# ============================================================================
+# test_timing.py  edges, settling, ringdown and tone fit
+# ============================================================================
+
+import numpy as np
+import pytest
+
+from meas import timing
+from meas.wrdata import MeasError
+from synth import clock, time_grid
+
+FTANK = 1.7e9
+
+
+# ---------------------------------------------------------------- edges
+def test_rising_edges_only():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    v = np.array([0.0, 1.0, 1.0, 0.0, 0.0, 2.0])
+    assert timing.rising_edges(t, v, 0.25) == pytest.approx([0.25, 4.125])
+
+
+# Periods step from 12 ns to 10 ns at the edge and creep to 9.4 ns with
+# 10 ps of jitter. The last one off by more than 0.3 % is the 9.45 ns period.
+BEFORE  = [12e-9] * 6
+AFTER   = [10e-9, 9.6e-9, 9.45e-9, 9.42e-9, 9.41e-9] + [9.39e-9, 9.41e-9] * 10
+EDGE    = 70e-9
+
+
+def clock_wave(periods):
+    edges, times, levels = clock(periods, start=2e-9)
+    t = time_grid(edges[-1] + 5e-9, times)
+    return edges, t, np.interp(t, times, levels)
+
+
+def test_settling_of_stepped_clock():
+    edges, t, v = clock_wave(BEFORE + AFTER)
+    found = timing.rising_edges(t, v, 0.6)
+    assert found == pytest.approx(edges, abs=1e-15)
+
+    settled, period = timing.settling(found, EDGE)
+    assert EDGE == pytest.approx(edges[6] - 4e-9)
+    assert settled == pytest.approx(edges[9], abs=1e-15)
+    assert period == pytest.approx(9.4e-9, rel=1e-9)
+
+
+def test_clock_that_never_settles():
+    _, t, v = clock_wave(BEFORE + list(np.linspace(10e-9, 9e-9, 25)))
+    with pytest.raises(MeasError, match="not settled"):
+        timing.settling(timing.rising_edges(t, v, 0.6), EDGE)
+
+
+def test_too_few_edges():
+    _, t, v = clock_wave(BEFORE + AFTER[:8])
+    with pytest.raises(MeasError, match="periods after"):
+        timing.settling(timing.rising_edges(t, v, 0.6), EDGE)
+
+
+# ---------------------------------------------------------------- ringdown
+def ringdown(t, edge, tau, amplitude=0.4):
+    decay = np.where(t < edge, 1.0, np.exp(-(t - edge) / tau))
+    return amplitude * decay * np.sin(2 * np.pi * FTANK * t + 0.3)
+
+
+def test_envelope_and_decay():
+    edge, tau = 20e-9, 10e-9
+    t = time_grid(100e-9)
+    v = ringdown(t, edge, tau)
+
+    times, peaks = timing.envelope(t, v)
+    assert np.diff(times).mean() == pytest.approx(0.5 / FTANK, rel=1e-3)
+    late = times > edge + 1e-9
+    assert peaks[late] == pytest.approx(
+        0.4 * np.exp(-(times[late] - edge) / tau), rel=2e-3)
+
+    decay = timing.decay_db(t, v, edge + 5e-9, edge + 55e-9)
+    assert decay == pytest.approx(20 * np.log10(np.e) * 50e-9 / tau, abs=0.05)
+
+
+def test_decay_outside_record():
+    t = time_grid(50e-9)
+    with pytest.raises(MeasError, match="envelope spans"):
+        timing.decay_db(t, ringdown(t, 20e-9, 10e-9), 25e-9, 75e-9)
+
+
+# ---------------------------------------------------------------- tone
+@pytest.mark.parametrize("t", [time_grid(40e-9, seed=3),
+                               np.arange(0, 40e-9, 60e-12)],
+                         ids=["uneven", "coarse"])
+def test_tone_amplitude_and_phase(t):
+    phase = 2 * np.pi * FTANK * t
+    v = (0.25 * np.cos(phase + 0.7) + 0.03 * np.cos(2 * phase - 1.0)
+         + 0.5 + 0.2 * np.exp(-t / 1e-9))
+    fitted = timing.tone(t, v, FTANK, 10e-9)
+    assert abs(fitted) == pytest.approx(0.25, rel=2e-4)
+    assert np.angle(fitted) == pytest.approx(0.7, abs=1e-3)
+
+
+def test_tone_without_whole_cycle():
+    t = time_grid(10e-9)
+    with pytest.raises(MeasError, match="no whole cycle"):
+        timing.tone(t, np.sin(2 * np.pi * FTANK * t), FTANK, 9.9e-9)
