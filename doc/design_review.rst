@@ -48,8 +48,9 @@ not yet been through an independent review.
      - Tank capacitance moves 9 to 11 % with the corners, so a fixed ceiling
        left no tuning margin.
      - critical
-     - Unit cell of 0.30 pF (0.28 pF a side after the off state), a trimmed
-       1.1 pF differential pad capacitor, f0 from 1.35 to 2.14 GHz at tt.
+     - Unit cell of 0.30 pF (0.28 pF a side after the off state) and a
+       trimmed 1.1 pF differential pad capacitor: f0 from 1.35 to 2.14 GHz
+       at tt (``make main`` at commit 4cffd5f).
      - tune rows at three corners
    * - R5
      - The oscillation can hold after test falls, because a grounded-emitter
@@ -61,9 +62,12 @@ not yet been through an independent review.
    * - R6
      - With no amplitude limit the test swing reaches saturation.
      - major
-     - The self-bias limits the swing near 220 mV a side at tt. The readout
-       is AC-coupled. The osc bench prints swing, collector peak and output
-       DC.
+     - The self-bias limits the swing, but with the RF input open it is
+       400 to 630 mV a side at tt, with a collector peak up to 1.79 V (osc
+       bench, ``make main`` at commit 4cffd5f). The readout is AC-coupled.
+       The osc bench prints swing, collector peak and output DC. A limit
+       that holds 150 to 200 mV whatever the input termination is still
+       open and stands in the pending list.
      - settle row, osc bench figures
    * - R7
      - At fast_hot, ccode 0 and 3-sigma mismatch, code 15 reached the start
@@ -98,16 +102,19 @@ not yet been through an independent review.
        the noise figure past 7 dB.
      - major
      - lna_in keeps 30 mS a side and a capacitive tap of 0.7 takes the excess
-       off after the tank: 14.8 dB and a noise figure of 5.7 dB at tt.
+       off after the tank: 15.0 dB and a noise figure of 5.7 dB at tt
+       (``make main`` at commit 4cffd5f).
      - gain, noise and chain rows; IIP3 stretch row (model not built)
    * - S1
      - Test mode measures the oscillation with lna_in off, so the test
        frequency can sit about 1 % from the amplifier's f0 and the tester
        misreads the band.
      - major
-     - The osc bench now finds the normal-mode f0 by AC first and prints the
-       test frequency's offset from it (``test_offset_pct``). The correction
-       and a row on the corrected code wait for the counter and the model.
+     - Held in simulation: the test frequency sits 1.05 to 1.26 % below the
+       Sdd21 peak at tt (7 to 11 code steps; osc bench, ``make main`` at
+       commit 4cffd5f). The osc bench finds the normal-mode f0 by AC first and
+       prints the offset (``test_offset_pct``). The correction and a row on
+       the corrected code wait for the counter and the model.
      - osc bench figure; pending until the counter lands
    * - S2
      - Swing limiting through the base feed runs the test oscillation in
@@ -149,7 +156,10 @@ not yet been through an independent review.
      - With the planned pair, the RF input open and Q code 15, the amplifier
        oscillated at ccode 0 after test fell.
      - major
-     - The ring bench drives the input from 50 ohm as in use. The open-input
-       case with the final pair is not simulated yet and stands in the
-       pending list.
+     - Held with the final pair: with the input open the envelope falls only
+       10.9 dB (ccode 0) and 16.4 dB (ccode 15) from 5 to 55 ns after test
+       falls at tt (ring bench with the source removed, on a working copy
+       with 45 test units). lna_in's bases recover through 5 kohm, so its
+       damping returns late. The ring bench drives the input from 50 ohm as
+       in use, and the open-input case stands in the pending list.
      - pending list

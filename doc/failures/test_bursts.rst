@@ -16,7 +16,8 @@ current also rises by about 80 % from ccode 0 to 15, so one fixed test
 current overdrove ccode 0, where the envelope is fastest.
 
 **Attempts.** Each was one ring run at tt on a working copy with the change
-applied, at ccode 0 and 15. Swings are differential amplitudes.
+applied, at ccode 0 and 15, with the RF input open, except the last, whose
+input was driven from 50 ohm. Swings are differential amplitudes.
 
 .. list-table:: The attempts are listed below in order.
    :header-rows: 1

@@ -1,0 +1,30 @@
+Test-mode swing and start at the corners
+========================================
+
+**Seen.** With the RF input open, as on a one-pin tester, the test-mode
+swing at tt is 626, 431 and 402 mV a side at ccode 0, 8 and 15, with
+collector peaks of 1.79, 1.59 and 1.57 V (osc bench, ``make main`` at commit
+4cffd5f). The design target is 150 to 200 mV and 1.6 V. In the ``signoff run`` of
+the same cells, which drives the ring bench's input from 50 ohm, test mode
+did not start at slow_cold and ccode 15, and at fast_hot the swing reached
+445 mV a side with a 1.77 V collector peak.
+
+**Cause.** The test current was placed against the start current measured
+with a 50 ohm source. With the input open, lna_in's feedback no longer loads
+the tank, so the overdrive and the swing grow. At slow_cold the pair's
+reference sits at 0.99 V of a 1.08 V supply, because Vbe at 0.19 mA and the
+beta-cancelling base drop add up, and the DAC copies leave saturation: the
+pair gets 188 uA an instance where about 250 uA is needed (operating point
+with test high at ccode 15).
+
+**Attempt.** 45 test units and 1.5 more units a ccode step in test mode, on a
+working copy (osc bench at tt and slow_cold): at tt the swing fell to 500,
+342 and 326 mV a side (collector peaks 1.68, 1.51 and 1.50 V), and at
+slow_cold ccode 0 settled in 75 ns while ccode 8 and 15 started too late to
+settle.
+
+**Fix.** Not found yet. The swing needs a limit that does not depend on the
+input termination, and the pair's reference needs about 0.1 V more headroom
+at slow_cold (a lower base-feed drop in test mode, or larger devices). Both
+stand in the pending list. The design keeps 57 test units and 2.25 units a
+ccode step, which start at every ccode at tt.

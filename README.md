@@ -25,7 +25,31 @@ divided by 16 for a counter on one digital pin. Supply is 1.08 to 1.32 V over
 ## Results
 
 <!-- results begin -->
-No results yet: run `make main`.
+The figures below were made by `make main` (2026-12-20, commit 4cffd5f): one `signoff sim signoff/tflna.toml BENCH --corner tt` a bench, on the schematic with estimated wire loads. Corners and mismatch are judged by `signoff run` in CI.
+
+| Row | Figure at tt | Limit | Status | Bench |
+|---|---|---|---|---|
+| gain (binding) | 14.97 dB (tt, schematic) | at least 10 dB | met | gain |
+| tune_low (binding) | 1.346 GHz (tt, schematic) | at most 1.45 GHz | met | tune |
+| tune_high (binding) | 2.143 GHz (tt, schematic) | at least 1.95 GHz | met | tune |
+| tune_cover (binding) | 100 % (tt, schematic) | at least 100 % | met | tune |
+| stability (binding) | 8.453  (tt, schematic) | at least 1  | met | stab |
+| noise (binding) | 5.708 dB (tt, schematic) | at most 7 dB | met | noise |
+| balance (binding) | 32.83 dB (tt sample 28, schematic) | at least 25 dB | met | mm |
+| settle (binding) | 54.73 ns (tt ccode=15, schematic) | at most 200 ns | met | osc |
+| power (binding) | 10.81 mW (tt, schematic) | at most 16 mW | met | power |
+| function_tt (binding) | 14.97 dB (tt, schematic) | at least 10 dB | met | chain |
+| function (binding) | 14.97 dB (tt, schematic) | at least 10 dB | met | chain |
+| ringdown (binding) | 55.39 dB (tt ccode=15, schematic) | at least 20 dB | met | ring |
+| model_match (binding) | not run | at most 0.5 dB | not built yet | model |
+| logic_bench (binding) | not run | at most 0  | not built yet | logic |
+| logic_code (binding) | not run | at most 1 LSB | not built yet | logic |
+| logic_reset (binding) | not run | at most 0  | not built yet | logic |
+| flow_drc (binding) | not run | at most 0  | not built yet | flow |
+| flow_setup (binding) | not run | at least 0 ns | not built yet | flow |
+| flow_hold (binding) | not run | at least 0 ns | not built yet | flow |
+| iip3 (stretch) | not run | at least -15 dBm | not built yet | model |
+| loaded_q (stretch) | 9.216  (tt, schematic) | at least 18  | missed | qmax |
 <!-- results end -->
 
 The curves below come from the same runs: Sdd21 and Sdd11 over the 16
