@@ -64,7 +64,8 @@ not yet been through an independent review.
      - major
      - The self-bias limits the swing, but with the RF input open it is
        400 to 630 mV a side at tt, with a collector peak up to 1.79 V (osc
-       bench, ``make main`` at commit 4cffd5f). The readout is AC-coupled.
+       bench, ``make main`` at commit 4cffd5f), and up to 1090 mV and 2.17 V
+       at fast_hot (``signoff run`` in CI at commit 8f8ae90). The readout is AC-coupled.
        The osc bench prints swing, collector peak and output DC. A limit
        that holds 150 to 200 mV whatever the input termination is still
        open and stands in the pending list.

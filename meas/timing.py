@@ -7,6 +7,8 @@ import numpy as np
 from meas.peak import vertex
 from meas.wrdata import MeasError
 
+ENVELOPE_FLOOR = 1e-9   # V, -180 dBV
+
 
 # ---------------------------------------------------------------- edges
 def rising_edges(t, v, threshold):
@@ -64,7 +66,10 @@ def decay_db(t, v, start, stop):
         raise MeasError(f"envelope spans {times[0] * 1e9:.4g} to "
                         f"{times[-1] * 1e9:.4g} ns, not {start * 1e9:.4g} to "
                         f"{stop * 1e9:.4g} ns")
-    levels = np.interp([start, stop], times, 20 * np.log10(peaks))
+    # A tank that has rung down to exactly zero must still give a finite
+    # figure, so the envelope is floored far below any simulated swing.
+    levels = np.interp([start, stop], times,
+                       20 * np.log10(np.maximum(peaks, ENVELOPE_FLOOR)))
     return float(levels[0] - levels[1])
 
 

@@ -76,6 +76,19 @@ def test_envelope_and_decay():
     assert decay == pytest.approx(20 * np.log10(np.e) * 50e-9 / tau, abs=0.05)
 
 
+def test_decay_to_exact_zero():
+    # After 20 ns the solver prints exact zeros between specks of -1 pV, so
+    # some half cycles peak at exactly zero.
+    t = np.linspace(0, 120e-9, 24001)
+    edge = 30e-9
+    v = ringdown(t, edge, 4e-9)
+    tail = t > edge + 20e-9
+    v[tail] = np.where((np.arange(tail.sum()) // 10) % 2, -1e-12, 0.0)
+    decay = timing.decay_db(t, v, edge + 5e-9, edge + 55e-9)
+    assert np.isfinite(decay)
+    assert decay > 150
+
+
 def test_decay_outside_record():
     t = time_grid(50e-9)
     with pytest.raises(MeasError, match="envelope spans"):

@@ -4,10 +4,12 @@ Test-mode swing and start at the corners
 **Seen.** With the RF input open, as on a one-pin tester, the test-mode
 swing at tt is 626, 431 and 402 mV a side at ccode 0, 8 and 15, with
 collector peaks of 1.79, 1.59 and 1.57 V (osc bench, ``make main`` at commit
-4cffd5f). The design target is 150 to 200 mV and 1.6 V. In the ``signoff run`` of
-the same cells, which drives the ring bench's input from 50 ohm, test mode
-did not start at slow_cold and ccode 15, and at fast_hot the swing reached
-445 mV a side with a 1.77 V collector peak.
+4cffd5f). The design target is 150 to 200 mV and 1.6 V. In the ``signoff run``
+of CI at commit 8f8ae90 the osc bench gave 820 to 1090 mV a side with
+collector peaks of 2.06 to 2.17 V at fast_hot, and at slow_cold ccode 15 the
+oscillation started too late to settle (15 fdiv periods in 320 ns). The ring
+bench, whose input is driven from 50 ohm, held no oscillation at slow_cold
+ccode 15 and fell only 18.4 dB at fast_hot ccode 15.
 
 **Cause.** The test current was placed against the start current measured
 with a 50 ohm source. With the input open, lna_in's feedback no longer loads
