@@ -160,7 +160,7 @@ not yet been through an independent review.
      - Held with the final pair: with the input open the envelope falls only
        10.9 dB (ccode 0) and 16.4 dB (ccode 15) from 5 to 55 ns after test
        falls at tt (ring bench with the source removed, on a working copy
-       with 45 test units). lna_in's bases recover through 5 kohm, so its
-       damping returns late. The ring bench drives the input from 50 ohm as
+       with 45 test units). The suspected cause, not shown yet, is that
+       lna_in's bases recover through 5 kohm, so its damping returns late. The ring bench drives the input from 50 ohm as
        in use, and the open-input case stands in the pending list.
      - pending list

@@ -12,8 +12,9 @@ bench, whose input is driven from 50 ohm, held no oscillation at slow_cold
 ccode 15 and fell only 18.4 dB at fast_hot ccode 15.
 
 **Cause.** The test current was placed against the start current measured
-with a 50 ohm source. With the input open, lna_in's feedback no longer loads
-the tank, so the overdrive and the swing grow. At slow_cold the pair's
+with a 50 ohm source. With the input open, lna_in's feedback most likely
+loads the tank less, so the overdrive and the swing grow (inferred from the
+circuit, not separated in simulation). At slow_cold the pair's
 reference sits at 0.99 V of a 1.08 V supply, because Vbe at 0.19 mA and the
 beta-cancelling base drop add up, and the DAC copies leave saturation: the
 pair gets 188 uA an instance where about 250 uA is needed (operating point
