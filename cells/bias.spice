@@ -2,23 +2,21 @@
 * bias.spice  reference mirror and stage reference diodes
 * ============================================================================
 
-.subckt bias iref test vref_in vref_out gdac vdd vss
+.subckt bias iref vref_in vref_out gdac vdd vss
 
 * ---------------------------------------------------------------- input mirror
 * Stage mirrors share this gate line. The DAC gets its own line through an
 * NMOS copy, so DAC steering never disturbs the stage currents.
 XM0    iref   iref   vdd    vdd  sg13_lv_pmos w=10u l=0.5u ng=2 ad=2.9p as=2.9p pd=20.6u ps=20.6u   ; 20 uA at W/L 20 leaves 0.2 V for the copies when cold
-XMti1  testb  test   vdd    vdd  sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
-XMti2  testb  test   vss    vss  sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 
 * ---------------------------------------------------------------- input stage reference
-* Test steers this branch to a dump and clamps vref_in, which turns lna_in off.
-XMin   din    iref   vdd    vdd  sg13_lv_pmos w=15.1u l=0.5u ng=4 ad=4.38p as=4.38p pd=30.8u ps=30.8u   ; 25 uA, a tenth of one lna_in instance of the same area
-XMin1  vref_in test   din    vdd  sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMin2  vss    testb  din    vdd  sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMin3  vref_in test   vss    vss  sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u   ; holds lna_in off in test mode
+* Flows in both modes, so lna_in's bases stay biased while test opens its
+* emitters. The always-on switch copies lna_in's emitter switch at 1/120 of
+* its width, as the reference carries 1/120 of the stage current.
+XMin   vref_in iref  vdd    vdd  sg13_lv_pmos w=15.1u l=0.5u ng=4 ad=4.38p as=4.38p pd=30.8u ps=30.8u   ; 25 uA, a tenth of one lna_in instance of the same area
 XQin   vref_in bin  ein  vss npn13G2 Nx=2
-XRein  ein    vss    vss rppd w=0.5u l=6.22u   ; 3.3 kohm, drops Vt ln 10 more than a stage emitter
+XRein  ein    sin    vss rppd w=0.5u l=6.22u   ; 3.3 kohm, drops Vt ln 10 more than a stage emitter
+XMsin  sin    vdd    vss    vss  sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 XRbin  vref_in bin   vss rhigh w=0.5u l=101u   ; 300 kohm, 60 times the base feed, beta cancels
 XCin   vref_in vss   cap_cmim w=36u l=36u      ; 2 pF decoupling
 

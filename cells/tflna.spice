@@ -12,8 +12,8 @@ XWtp   tp   vss  cparasitic c=30f
 XWtn   tn   vss  cparasitic c=30f
 
 * ---------------------------------------------------------------- signal path
-Xbias  iref test vref_in vref_out gdac vdd vss              bias
-Xin    inp inn tp tn vref_in vdd vss                        lna_in
+Xbias  iref vref_in vref_out gdac vdd vss                   bias
+Xin    inp inn tp tn vref_in test vdd vss                   lna_in
 Xcore  tp tn gdac c0 c1 c2 c3 q0 q1 q2 q3 test vdd vss      core
 Xout   tp tn outp outn vref_out vdd vss                     lna_out
 
