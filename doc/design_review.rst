@@ -9,9 +9,13 @@ calculation against the requirements. Each finding below gives the failing
 case, its severity, the fix or the reason for none, and the test or run that
 covers it. Findings R1 to R11 come from the first review and S1 to S4 from
 the second. D1 to D3 were found in simulation while the first circuit was
-built, and the changes they caused to the architecture (the pair's coupling
-ratio, the ccode-tracking pair current and the stage reference ratios) have
-not yet been through an independent review.
+built. The first circuit, with the changes D1 to D3 caused (the pair's
+coupling ratio, the ccode-tracking pair current and the stage reference
+ratios), was then reviewed by hand calculation and one short simulation
+(C1 to C8), and the revised test mode by hand calculation (C9 to C13).
+The limiter circuit that answers C2 and C9 (an uncrossed npn pair on the
+tank with a divider bias) was chosen after those reviews and has not been
+reviewed independently yet.
 
 .. list-table:: Review findings and their cover.
    :header-rows: 1
@@ -56,28 +60,33 @@ not yet been through an independent review.
      - The oscillation can hold after test falls, because a grounded-emitter
        pair's large-signal gain rises with swing under stiff base bias.
      - critical
-     - The base feed drops about Vt at code 15, and the reference diode's
-       base is fed through four times that resistor, so beta cancels.
+     - The base feed is 2 r_pi at Q code 15, ccode 0 and fast_hot (157 kohm
+       of rppd), and the pair's reference is a 1:1 copy of one side with the
+       same feed, so beta cancels. Test mode adds 47 kohm in parallel on
+       both. After release the ring bench falls 63 dB or more in 50 ns in
+       the runs of the working copy (chain without the readout, input at
+       50 ohm and shorted).
      - ringdown row at ccode 0 and 15
    * - R6
      - With no amplitude limit the test swing reaches saturation.
      - major
-     - The self-bias limits the swing, but with the RF input open it is
-       400 to 630 mV a side at tt, with a collector peak up to 1.79 V (osc
-       bench, ``make main`` at commit 4cffd5f), and up to 1090 mV and 2.17 V
-       at fast_hot (``signoff run`` in CI at commit 8f8ae90). The readout is AC-coupled.
-       The osc bench prints swing, collector peak and output DC. A limit
-       that holds 150 to 200 mV whatever the input termination is still
-       open and stands in the pending list.
+     - The first circuit's self-bias let the swing reach 400 to 630 mV a
+       side at tt and 1090 mV at fast_hot with the RF input open. The
+       reworked test mode holds it with a within-cycle limiter (C2, C9).
+       The readout is AC-coupled. The osc bench prints swing, collector
+       peak, bank switch peak and output DC.
      - settle row, osc bench figures
    * - R7
      - At fast_hot, ccode 0 and 3-sigma mismatch, code 15 reached the start
        current.
      - major
-     - Code 15 sits near 0.42 of the start current at ccode 0 at tt, which
-       leaves room for the corner and mismatch.
-     - stability and ringdown rows at fast_hot; the 22 uA crossing run is
-       not done yet and stands in the pending list
+     - Code 15 sits at 0.47, 0.50 and 0.45 of the start current at ccode 0,
+       8 and 15 at tt (Q sweep at tt, 1/Q taken linearly to zero; 23 fixed
+       units plus 15 code units and 1.5 units a ccode step). The pair's
+       reference is four instances, so the ratio carries four draws.
+     - stability and ringdown rows at fast_hot; the 22 uA crossing in
+       doc/crossings.rst; stab and ring on the fast_hot mismatch samples in
+       doc/mismatch_q15.rst
    * - R8
      - Gate-switched DAC branches disturb the shared mirror gate line.
      - major
@@ -94,9 +103,10 @@ not yet been through an independent review.
      - With the RF input open, lna_in loads the tank too heavily for the
        test current.
      - major
-     - Test clamps lna_in's reference to ground. The osc bench runs with the
-       input open. The 50 ohm and shorted input cases outside CI are not
-       done yet and stand in the pending list.
+     - Test opens lna_in's emitters and its feedback path and ties its
+       bases to their reference (C1, C3, C13). The osc bench runs with the
+       input open and at 50 ohm, and the shorted input is in
+       doc/crossings.rst.
      - settle row
    * - R11
      - The gain budget gave 26 to 28 dB, and cutting lna_in's gm would raise
@@ -155,12 +165,106 @@ not yet been through an independent review.
      - power row; note ``failures/reference_ratio.rst``
    * - D3
      - With the planned pair, the RF input open and Q code 15, the amplifier
-       oscillated at ccode 0 after test fell.
+       oscillated at ccode 0 after test fell, and with the final first-cut
+       pair the envelope fell only 10.9 to 16.4 dB in 50 ns at tt.
      - major
-     - Held with the final pair: with the input open the envelope falls only
-       10.9 dB (ccode 0) and 16.4 dB (ccode 15) from 5 to 55 ns after test
-       falls at tt (ring bench with the source removed, on a working copy
-       with 45 test units). The suspected cause, not shown yet, is that
-       lna_in's bases recover through 5 kohm, so its damping returns late. The ring bench drives the input from 50 ohm as
-       in use, and the open-input case stands in the pending list.
-     - pending list
+     - Superseded by the rework of C1 and C3: lna_in recovers at its
+       emitters within nanoseconds and the test-mode loading no longer
+       depends on the RF termination. The ring bench drives the input from
+       50 ohm as in use; the input shorted runs on the mismatch samples.
+     - ringdown row; doc/mismatch_q15.rst
+   * - C1
+     - Test falls at tt with a 50 ohm source: lna_in's reference was
+       clamped in test mode and took about 0.5 us to recover.
+     - critical
+     - lna_in is turned off at its common emitter node by one switch, and
+       its reference flows in both modes, so its bases stay biased.
+     - recover row (own), ringdown row
+   * - C2
+     - Test swing 1.09 V a side and 2.17 V collector peaks at fast_hot,
+       with the bank switches past the MOS limit.
+     - critical
+     - A limiter acts within each cycle: an uncrossed npn pair on the tank
+       whose bases follow their own side at a ratio near 0.9, biased near
+       cut-off in test mode and off otherwise (note on the test-mode swing
+       over corners).
+     - test_stress and test_swing rows (own), osc bench
+   * - C3
+     - slow_cold ccode 15: no test oscillation with a 50 ohm source, and
+       too late with the input open.
+     - critical
+     - The feedback path opens at the tank and the bases are tied to their
+       reference in test mode, so the loading does not depend on the RF
+       termination. The osc record is 500 ns.
+     - settle row (input open), settle_50ohm row (own), shorted input in
+       doc/crossings.rst
+   * - C4
+     - A one-instance pair reference carried 10 % sigma, so a low draw could
+       put Q code 15 at the start current.
+     - major
+     - The reference is four instances, a 1:1 copy of one pair side with its
+       feed. Code 15 sits near 0.5 of the start current at tt (see R7).
+     - stab and ring on the fast_hot mismatch samples, doc/mismatch_q15.rst
+   * - C5
+     - The base feed's drop at slow_cold ccode 15 in test mode was 119 mV
+       and starved the DAC copies.
+     - major
+     - The feed is rppd, switched to a lower value in test mode, with the
+       reference's feed switched alike. The steering switches are four
+       times wider.
+     - dac_headroom_test and dac_headroom_normal rows (own), settle row
+   * - C6
+     - The ring bench released test after a fixed time and accepted any
+       held envelope.
+     - major
+     - The ring measurement fails unless the envelope was settled within
+       5 % over the 20 ns before the release.
+     - ringdown row
+   * - C7
+     - The power bench ran at ccode 8, not at the most DAC current.
+     - minor
+     - Power is taken at Q code 15 and ccode 15.
+     - power row
+   * - C8
+     - The peak finder returned a negative Q for a descending sweep.
+     - minor
+     - An unsorted sweep is refused with an error, tested in both orders.
+     - measurement tests
+   * - C9
+     - fast_hot ccode 0: the envelope grows e-fold every one or two cycles,
+       so a limit over a few cycles overshoots 4 to 6 times.
+     - critical
+     - The limiter acts within each cycle and its bases follow their bias
+       within about 1 ns of the edge. Its level tracks temperature and the
+       ccode share of the test current.
+     - test_stress row at three corners, osc at every ccode at fast_hot in
+       doc/crossings.rst
+   * - C10
+     - A feed of 2 r_pi at Q code 15 dropped 130 to 155 mV at slow_cold and
+       left the DAC copies too little headroom.
+     - major
+     - rppd instead of rhigh (157 kohm, 2 r_pi at fast_hot, Q code 15,
+       ccode 0), and 47 kohm in parallel in test mode. At slow_cold ccode 15
+       the drop is 66 mV at Q code 15 and 19 mV in test mode before the
+       47 kohm value, and the copies keep 0.1 V or more.
+     - dac_headroom rows (own), settle row at slow_cold
+   * - C11
+     - With the RF input shorted, lna_in loads the tank least, so code 15
+       must be bounded by the start current with the input shorted.
+     - major
+     - Code 15 near 0.5 of the start current at tt. The shorted-input case
+       runs on the fast_hot mismatch samples.
+     - stability row; doc/mismatch_q15.rst
+   * - C12
+     - A reference as large as a pair side carries a full side's current
+       and raises the power.
+     - minor
+     - Counted. Power at Q code 15, ccode 15.
+     - power row
+   * - C13
+     - Shorting the RF inputs inside in test mode would load each side by
+       about 2.1 mS.
+     - major
+     - A series switch opens the feedback path at the tank instead, its
+       on-resistance folded into R_F.
+     - settle rows at 50 ohm and with the input open

@@ -51,11 +51,16 @@ K_COUPLE    = 0.5           # pair coupling ratio, set by the test-mode settling
 C_BASE      = 25e-15        # pair base node a side, junctions and wiring
 
 # simulated inputs
-UNIT_W       = 4.0            # um, one DAC unit at L = 0.5 um
-UNIT_SIDE    = 9.8e-6       # one DAC unit a side, gdac copy of 20 uA scaled by 4.9/10
-I_START      = {0: 40, 15: 73}   # start current in units, tt, from the Q sweep
-CODE15_SHARE = 0.65         # code 15 over I_start (mu and ringdown)
-TEST_SHARE   = 1.7          # test current over I_start (settle row)
+UNIT_W       = 16.0         # um, one DAC unit at L = 0.5 um
+UNIT_SIDE    = 9.8e-6       # one DAC unit, gdac copy of 20 uA scaled by 4.9/10, into a 1:1 reference
+I_START      = {0: 81, 8: 101, 15: 133.5}   # start current in units, tt, normal mode, 1/Q of the Q sweep taken to zero
+CODE15_SHARE = 0.5          # code 15 over I_start at ccode 8 (mu, ringdown and mismatch)
+NORMAL_STEP  = 1.5          # units a ccode step in both modes, code 15 at 0.47 and 0.45 I_start at ccode 0 and 15
+TEST_CCODE0  = 81           # test-mode units at ccode 0, from the test-mode transients at slow_cold and fast_hot
+TEST_STEP    = 6            # more units a ccode step in test mode, from the same transients (slow_cold ccode 15 start)
+IREF_FAST    = 22e-6 * (85 + 273.15) / (27 + 273.15) / 20e-6   # DAC scale at fast_hot against tt
+RPPD_FAST    = 0.90         # rppd at res bcs against typical
+R_SWITCH     = 100.0        # feedback switch on-resistance, 20 um PMOS at tt
 MIRROR_TRIM  = {"in": 0.94, "out": 0.70}   # ratio lost to re, ideality and mirror error, from the op
 
 
@@ -89,8 +94,8 @@ def sizes():
     out.append(("lna_in", "XRep1", "l", rppd_length(re_in, 2.0) * 1e-6,
                 f"Re {re_in:.0f} ohm, gm {gm_i * 1e3:.1f} mS an instance"))
     r_feedback = RS * (1 + FEEDBACK_A)
-    out.append(("lna_in", "XRfp", "l", rppd_length(r_feedback, 2.0) * 1e-6,
-                f"R_F {r_feedback:.0f} ohm"))
+    out.append(("lna_in", "XRfp", "l", rppd_length(r_feedback - R_SWITCH, 2.0) * 1e-6,
+                f"R_F {r_feedback:.0f} ohm with the test switch"))
     c_couple = 1 / (2 * math.pi * F_LOW * 22.0)
     out.append(("lna_in", "XCip", "w", mim_side(c_couple) * 1e-6,
                 f"coupling {c_couple * 1e12:.1f} pF"))
@@ -109,24 +114,23 @@ def sizes():
     c_couple = C_BASE * K_COUPLE / (1 - K_COUPLE)
     out.append(("qpair", "XCcp", "w", mim_side(c_couple) * 1e-6,
                 f"coupling {c_couple * 1e15:.0f} fF, ratio {K_COUPLE}"))
-    per_code = (I_START[15] - I_START[0]) / 15
-    fixed = round(CODE15_SHARE * I_START[0]) - 15
-    normal_weight = CODE15_SHARE * per_code
-    test_weight = TEST_SHARE * per_code - normal_weight
-    test_units = round(TEST_SHARE * I_START[0]) - fixed
-    out.append(("qdac", "XMsfix", "m", fixed, "fixed units, code 15 at 0.65 I_start at ccode 0"))
-    out.append(("qdac", "XMsc0", "w", UNIT_W * round(4 * normal_weight) / 4 * 1e-6,
-                f"{normal_weight:.2f} units a ccode step in both modes, to a quarter unit"))
-    out.append(("qdac", "XMst0", "w", UNIT_W * round(4 * test_weight) / 4 * 1e-6,
-                f"{test_weight:.2f} more units a ccode step in test mode"))
-    out.append(("qdac", "XMstest", "m", test_units, "test units, 1.7 I_start at ccode 0"))
-    i_code15 = (fixed + 15) * UNIT_SIDE
-    beta = npn1.at_ic(i_code15 / N_PAIR).beta
-    r_feed = VT * beta / i_code15
-    out.append(("qpair", "XRbp", "l", rhigh_length(r_feed, 0.5) * 1e-6,
-                f"R_B {r_feed / 1e3:.0f} kohm, Vt at code 15 and ccode 0"))
-    out.append(("qdac", "XRr", "l", rhigh_length(N_PAIR * r_feed, 0.5) * 1e-6,
-                "N R_B, beta cancels"))
+    fixed = round(CODE15_SHARE * I_START[8]) - 15 - 8 * NORMAL_STEP
+    out.append(("qdac", "XMsfix", "m", fixed, "fixed units, code 15 at 0.5 I_start at ccode 8"))
+    out.append(("qdac", "XMsc0", "w", UNIT_W * NORMAL_STEP * 1e-6,
+                f"{NORMAL_STEP} units a ccode step in both modes"))
+    out.append(("qdac", "XMst0", "w", UNIT_W * TEST_STEP * 1e-6,
+                f"{TEST_STEP} more units a ccode step in test mode"))
+    out.append(("qdac", "XMstest", "m", TEST_CCODE0 - fixed,
+                f"test units, {TEST_CCODE0} with the fixed ones at ccode 0"))
+
+    # base feed: 2 r_pi a side at Q code 15, ccode 0 and fast_hot, in rppd
+    i_code15 = (fixed + 15) * UNIT_SIDE * IREF_FAST
+    point = tables.npn("fast_hot").at_ic(i_code15 / N_PAIR)
+    r_feed = 2 * point.rpi / N_PAIR / RPPD_FAST
+    out.append(("qpair", "XRbp", "l", rppd_length(r_feed, 0.5) * 1e-6,
+                f"R_B {r_feed / 1e3:.0f} kohm, 2 r_pi at fast_hot"))
+    out.append(("qdac", "XRr", "l", rppd_length(r_feed, 0.5) * 1e-6,
+                "R_B, a 1:1 copy of a pair side, beta cancels"))
 
     # stage references
     for key, count, current, re, nx in (("in", N_IN, I_IN, re_in, 2), ("out", N_OUT, I_OUT, re_out, 1)):

@@ -26,8 +26,14 @@ working copy (osc bench at tt and slow_cold): at tt the swing fell to 500,
 slow_cold ccode 0 settled in 75 ns while ccode 8 and 15 started too late to
 settle.
 
-**Fix.** Not found yet. The swing needs a limit that does not depend on the
-input termination, and the pair's reference needs about 0.1 V more headroom
-at slow_cold (a lower base-feed drop in test mode, or larger devices). Both
-stand in the pending list. The design keeps 57 test units and 2.25 units a
-ccode step, which start at every ccode at tt.
+**Fix.** The test mode was reworked. lna_in is turned off at its common
+emitter node, its feedback path is opened at the tank and its bases are tied
+to their decoupled reference, so the tank's test-mode loading no longer
+depends on the RF termination (138 mV open against 139 mV at 50 ohm at
+slow_cold ccode 15, in the runs of the note on the swing over corners). An
+uncrossed npn pair on the tank limits the swing within each cycle, the
+pair's base feed is switched to a lower value in test mode, and its
+reference is four instances in rppd feeds, which leaves the DAC copies 0.1 V
+or more at slow_cold in both modes. The swing over corners and codes, and
+the attempts that led there, are in the note on the test-mode swing over
+corners.
