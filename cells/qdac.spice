@@ -78,7 +78,7 @@ XQr2    vbq    br     vss    vss  npn13G2 Nx=1
 XQr3    vbq    br     vss    vss  npn13G2 Nx=1
 XQr4    vbq    br     vss    vss  npn13G2 Nx=1
 XRr     vbq    br     vss rppd w=0.5u l=309u      ; 157 kohm, as a pair side's feed
-XRrt    frt    br     vss rppd w=0.5u l=92u       ; 46.7 kohm, test mode only
+XRrt    frt    br     vss rppd w=0.5u l=55u       ; 28 kohm, test mode only
 XMrt    frt    testb  vbq    vdd  sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 XCr     vbq    vss    cap_cmim w=20u l=20u        ; 0.6 pF holds vbq against the pair's swing
 
@@ -95,10 +95,10 @@ XMol    vlr    testb  dlim   vdd  sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.48p as=3.
 XMdl    vss    testd  dlim   vdd  sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.48p as=3.48p pd=25.7u ps=25.7u
 XMgl    vlr    testb  vss    vss  sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 XQl     vlr    vlr    vss    vss  npn13G2 Nx=1
-XRla    vlr    vl1    vss rppd w=0.5u l=10.6u     ; 5.4 kohm
+XRla    vlr    vl1    vss rppd w=0.5u l=9.7u      ; 5 kohm
 XRlb    vl1    vl2    vss rppd w=0.5u l=3.9u      ; 2 kohm, shorted from ccode 8
 XRlc    vl2    vbl    vss rppd w=0.5u l=1.9u      ; 1 kohm, shorted from ccode 4
-XRld    vbl    vss    vss rppd w=0.5u l=141u      ; 71.6 kohm, vbl at 0.895 of vlr at ccode 0
+XRld    vbl    vss    vss rppd w=0.5u l=141u      ; 71.6 kohm, vbl at 0.90 of vlr at ccode 0
 XMlb    vl1    cb3    vl2    vdd  sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 XMlc    vl2    cb2    vbl    vdd  sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 .ends qdac

@@ -62,10 +62,11 @@ reviewed independently yet.
      - critical
      - The base feed is 2 r_pi at Q code 15, ccode 0 and fast_hot (157 kohm
        of rppd), and the pair's reference is a 1:1 copy of one side with the
-       same feed, so beta cancels. Test mode adds 47 kohm in parallel on
-       both. After release the ring bench falls 63 dB or more in 50 ns in
-       the runs of the working copy (chain without the readout, input at
-       50 ohm and shorted).
+       same feed, so beta cancels. Test mode adds 28 kohm in parallel on
+       both. After release the envelope falls 29 dB or more from 5 to 55 ns
+       in the runs of the working copy (chain without the readout, Q code
+       15, input open, at 50 ohm and shorted, tt, slow_cold and fast_hot),
+       and with the input open it is under 0.1 mV within 5 ns.
      - ringdown row at ccode 0 and 15
    * - R6
      - With no amplitude limit the test swing reaches saturation.
@@ -170,8 +171,10 @@ reviewed independently yet.
      - major
      - Superseded by the rework of C1 and C3: lna_in recovers at its
        emitters within nanoseconds and the test-mode loading no longer
-       depends on the RF termination. The ring bench drives the input from
-       50 ohm as in use; the input shorted runs on the mismatch samples.
+       depends on the RF termination. With the input open the envelope was
+       under 0.1 mV 5 ns after release at tt and fast_hot (working copy, see
+       R5). The ring bench drives the input from 50 ohm as in use; the input
+       shorted runs on the mismatch samples.
      - ringdown row; doc/mismatch_q15.rst
    * - C1
      - Test falls at tt with a 50 ohm source: lna_in's reference was
@@ -244,9 +247,10 @@ reviewed independently yet.
        left the DAC copies too little headroom.
      - major
      - rppd instead of rhigh (157 kohm, 2 r_pi at fast_hot, Q code 15,
-       ccode 0), and 47 kohm in parallel in test mode. At slow_cold ccode 15
-       the drop is 66 mV at Q code 15 and 19 mV in test mode before the
-       47 kohm value, and the copies keep 0.1 V or more.
+       ccode 0), and 28 kohm in parallel in test mode. At slow_cold ccode 15
+       the drop is 66 mV at Q code 15 and 44 mV in test mode, and the
+       copies keep 0.127 V in test mode (operating points of the working
+       copy).
      - dac_headroom rows (own), settle row at slow_cold
    * - C11
      - With the RF input shorted, lna_in loads the tank least, so code 15

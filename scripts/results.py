@@ -1,10 +1,10 @@
 # ============================================================================
 # results.py  results table of the typical runs into README
 # ============================================================================
-"""Write the table of figures at tt into README.md between its markers.
+"""Write the table of worst figures over the corners into README.md.
 
-Reads the locked rows and the spec/values.csv that each
-`signoff sim signoff/tflna.toml BENCH --corner tt` leaves in build/.
+Reads the rows of the locked limits and of the configuration, and the
+spec/values.csv that `signoff run signoff/tflna.toml` leaves in build/.
 """
 
 import argparse
@@ -19,45 +19,61 @@ BEGIN = "<!-- results begin -->"
 END   = "<!-- results end -->"
 
 
-def rows(limits):
-    return tomllib.loads(Path(limits).read_text())["spec"]
-
-
-def values(build):
-    found = {}
-    for path in sorted(Path(build).glob("tflna.sim.*/spec/values.csv")):
-        with open(path, newline="") as file:
-            for record in csv.DictReader(file):
-                if not record["where"].startswith("tt"):
-                    continue
-                found.setdefault(record["row"], []).append(
-                    (float(record["value"]), record["where"], record["netlist"]))
+def rows(*paths):
+    found = []
+    for path in paths:
+        found.extend(tomllib.loads(Path(path).read_text()).get("spec", []))
     return found
 
 
+def values(path):
+    found = {}
+    with open(path, newline="") as file:
+        for record in csv.DictReader(file):
+            found.setdefault(record["row"], []).append(
+                (float(record["value"]), record["where"], record["netlist"]))
+    return found
+
+
+def margin(row, value):
+    sides = []
+    if "min" in row:
+        sides.append(value - row["min"])
+    if "max" in row:
+        sides.append(row["max"] - value)
+    return min(sides)
+
+
 def worst(row, measured):
-    pick = min if "min" in row else max
-    return pick(measured, key=lambda item: item[0])
+    return min(measured, key=lambda item: margin(row, item[0]))
 
 
-def table(limits, build, stamp):
-    measured = values(build)
-    lines = [f"The figures below were made by `make main` ({stamp}): one "
-             "`signoff sim signoff/tflna.toml BENCH --corner tt` a bench, on the "
-             "schematic with estimated wire loads. Corners and mismatch are "
-             "judged by `signoff run` in CI.", "",
-             "| Row | Figure at tt | Limit | Status | Bench |",
+def limit_text(row):
+    unit = row.get("unit", "")
+    if "min" in row and "max" in row:
+        return f"{row['min']} to {row['max']} {unit}"
+    if "min" in row:
+        return f"at least {row['min']} {unit}"
+    return f"at most {row['max']} {unit}"
+
+
+def table(specs, measured, stamp):
+    lines = [f"The figures below were made by `signoff run signoff/tflna.toml` "
+             f"({stamp}). Each is the worst over the corners, codes and "
+             "mismatch samples that its row covers, with where it fell and "
+             "whether it comes from the schematic or the extracted core.", "",
+             "| Row | Worst figure | Limit | Status | Bench |",
              "|---|---|---|---|---|"]
-    for row in rows(limits):
+    for row in specs:
         bench = row["figure"].split(".")[0]
         unit = row.get("unit", "")
-        limit = (f"at least {row['min']}" if "min" in row else f"at most {row['max']}") + f" {unit}"
+        limit = limit_text(row)
         kind = "stretch" if row.get("stretch") else "binding"
         if row["name"] not in measured:
             lines.append(f"| {row['name']} ({kind}) | not run | {limit} | not built yet | {bench} |")
             continue
         value, where, netlist = worst(row, measured[row["name"]])
-        met = value >= row["min"] if "min" in row else value <= row["max"]
+        met = margin(row, value) >= 0
         status = "met" if met else "missed"
         lines.append(f"| {row['name']} ({kind}) | {value:.4g} {unit} ({where}, {netlist}) "
                      f"| {limit} | {status} | {bench} |")
@@ -67,14 +83,21 @@ def table(limits, build, stamp):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--limits", default="signoff/tflna.limits.toml")
-    parser.add_argument("--build", default="build/signoff")
+    parser.add_argument("--config", default="signoff/tflna.toml")
+    parser.add_argument("--values", default="build/signoff/tflna/spec/values.csv")
+    parser.add_argument("--commit", help="commit the run was made on (default: HEAD)")
     parser.add_argument("--readme", default="README.md")
     args = parser.parse_args(argv)
 
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
-                            text=True).stdout.strip() or "no commit"
+    commit = args.commit or subprocess.run(["git", "rev-parse", "--short", "HEAD"],
+                                           capture_output=True, text=True).stdout.strip()
+    if not commit:
+        print("no commit to name the run by", file=sys.stderr)
+        return 1
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
                            capture_output=True, text=True).stdout.strip()
+    if args.commit:
+        dirty = ""
     stamp = f"{datetime.date.today().isoformat()}, commit {commit}{' with local changes' if dirty else ''}"
 
     readme = Path(args.readme)
@@ -84,7 +107,9 @@ def main(argv=None):
         return 1
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
-    readme.write_text(f"{head}{BEGIN}\n{table(args.limits, args.build, stamp)}\n{END}{tail}")
+    specs = rows(args.limits, args.config)
+    measured = values(args.values)
+    readme.write_text(f"{head}{BEGIN}\n{table(specs, measured, stamp)}\n{END}{tail}")
     return 0
 
 

@@ -49,6 +49,10 @@ input open), run on a working copy. Swings are settled amplitudes a side.
        ccode step
      - 146 to 166 mV, ccode 15 starts after 70 ns
      - 195 to 226 mV, 1.52 V peak
+   * - 28 kohm test-mode feed, as the last row had raised the feed's drop
+       to 63 mV at slow_cold ccode 15, share 0.90
+     - 148 to 169 mV, ccode 15 starts after 60 ns, feed drop 44 mV
+     - 196 to 225 mV, 1.52 V peak
 
 **Fix.** The last row is the design. The limiter's bias is a fixed share of
 a diode's Vbe at 98 uA, which shrinks its idle current when cold and grows it
