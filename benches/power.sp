@@ -1,19 +1,33 @@
-tflna power: supply power in normal mode at Q code 15
+tflna power: supply power and DAC headroom in normal mode
 * ============================================================================
-* power.sp  power from a transient, all supplies
+* power.sp  power from a transient, Q code 15 and ccode 15
 * ============================================================================
+* ccode 15 steers the most DAC current into the pair, so it gives both the
+* highest power and the least headroom across the DAC copies.
 
-.param ccode=8 qcode=15 test=0
+.param ccode=15 qcode=15 test=0
 .include benches/fixture.spice
 .include benches/ports.spice
 Vtest  tests 0     {vdd*test}
 
 .control
-save v(vdd) v(vddd) i(vdd) i(vddd)
+set wr_singlescale
+set wr_vecnames
+
+* ---------------------------------------------------------------- probes
+set dac = ( v(vdd) v(xdut.xcore.xdac.dfix)
++           v(xdut.xcore.xdac.dq0) v(xdut.xcore.xdac.dq1) v(xdut.xcore.xdac.dq2) v(xdut.xcore.xdac.dq3)
++           v(xdut.xcore.xdac.dc0) v(xdut.xcore.xdac.dc1) v(xdut.xcore.xdac.dc2) v(xdut.xcore.xdac.dc3)
++           v(xdut.xcore.xdac.dt0) v(xdut.xcore.xdac.dt1) v(xdut.xcore.xdac.dt2) v(xdut.xcore.xdac.dt3)
++           v(xdut.xcore.xdac.dtest) v(xdut.xcore.xdac.dlim) )
+save v(vddd) i(vdd) i(vddd) $dac
+
+* ---------------------------------------------------------------- power
 tran 10p 20n
 let supply = -(v(vdd)*i(vdd) + v(vddd)*i(vddd))
 meas tran average avg supply from=10n to=20n
 let power_mw = 1e3*average
 print power_mw
+wrdata power_dac.dat $dac
 .endc
 .end

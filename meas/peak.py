@@ -39,6 +39,13 @@ def vertex(x, y):
 def find(f, response_db):
     f = np.asarray(f, dtype=float)
     response_db = np.asarray(response_db, dtype=float)
+    if f.ndim != 1 or f.size != response_db.size or f.size < 3:
+        raise MeasError(f"{f.size} frequencies against {response_db.size} "
+                        f"responses, at least 3 of each needed")
+
+    # A descending sweep would swap the band edges and give a negative Q.
+    if np.any(np.diff(f) <= 0):
+        raise MeasError("frequencies must rise strictly through the sweep")
 
     top = int(np.argmax(response_db))
     if top == 0 or top == len(f) - 1:

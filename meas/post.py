@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from meas import peak, sparams, stability, timing
+from meas import peak, sparams, stability, stress, timing
 from meas.coverage import coverage
 from meas.sparams import db
 from meas.wrdata import MeasError, read
@@ -20,11 +20,26 @@ QMAX_F0     = 1.8e9              # code for loaded Q
 SWING_SPAN  = 50e-9              # tank swing window at the end
 RING_START  = 5e-9               # ringdown instants after the edge
 RING_STOP   = 55e-9
-RING_HELD_SPAN = 20e-9           # window before the edge that must oscillate
-RING_HELD_MIN  = 20e-3           # least differential envelope there
+HELD_SPAN   = 20e-9              # window before the edge that must oscillate
+HELD_MIN    = 20e-3              # least differential envelope there
+HELD_SPREAD = 0.05               # largest peak deviation from its mean there
+RECOVER_FROM  = 10e-9            # tone fit before the test edge starts here
+RECOVER_SPAN  = 20e-9            # tone fit at the end of the record
+RECOVER_BAND  = 1.0              # dB
+RECOVER_DRIFT = 0.5              # dB, end against before the test edge
 DIVIDE      = 16                 # readout division ratio
-TANK_P      = "v(xdut.tp)"       # tank nodes as a deck probes them
+
+# ---------------------------------------------------------------- probes
+TANK_P      = "v(xdut.tp)"
 TANK_N      = "v(xdut.tn)"
+COLLECTORS  = [TANK_P, TANK_N, "v(outp)", "v(outn)"]
+BANK_UNITS  = [(bit, unit) for bit in range(4) for unit in range(2 ** bit)]
+BANK_NODES  = [f"v(xdut.xcore.xbank.xu{bit}_{unit}.{node})"
+               for bit, unit in BANK_UNITS for node in "ab"]
+BANK_GATES  = [f"v(xdut.xcore.xbank.g{bit})" for bit in range(4)]
+DAC_DRAINS  = [f"v(xdut.xcore.xdac.{drain})" for drain in
+               ["dfix", "dq0", "dq1", "dq2", "dq3", "dc0", "dc1", "dc2", "dc3",
+                "dt0", "dt1", "dt2", "dt3", "dtest", "dlim"]]
 
 
 # ---------------------------------------------------------------- inputs
@@ -95,22 +110,23 @@ def qmax(args):
 
 
 def osc(args):
-    t, (fdiv, tp, tn) = transient(args.dir / "osc.dat",
-                                  ["v(fdiv)", TANK_P, TANK_N])
+    t, tank = waves(args.dir / "osc.dat", ["v(fdiv)"] + COLLECTORS)
     edge = args.edge_ns * 1e-9
     settled, period = timing.settling(
-        timing.rising_edges(t, fdiv, args.vddd / 2), edge)
+        timing.rising_edges(t, tank["v(fdiv)"], args.vddd / 2), edge)
 
-    # tank swing over the last window, about its time average
-    if t[-1] - t[0] < SWING_SPAN:
-        raise MeasError(f"record shorter than {SWING_SPAN * 1e9:.0f} ns")
-    last = t >= t[-1] - SWING_SPAN
-    mean = np.trapezoid(tp[last], t[last]) / (t[last][-1] - t[last][0])
-
+    # swing a side, settled and over the whole record
+    swings = [stress.swing(t, tank[node], SWING_SPAN) for node in (TANK_P, TANK_N)]
+    collector = max(stress.top(t, tank[node]) for node in COLLECTORS)
+    switch = bank_stress(args.dir / "osc_bank.dat")
     figures = {"settle_ns":        (settled - edge) * 1e9,
                "fdiv_mhz":         1e-6 / period,
-               "tank_swing_mv":    1e3 * np.abs(tp[last] - mean).max(),
-               "collector_peak_v": max(tp.max(), tn.max())}
+               "tank_swing_mv":    1e3 * max(last for last, _ in swings),
+               "tank_peak_mv":     1e3 * max(largest for _, largest in swings),
+               "collector_peak_v": collector,
+               "switch_peak_v":    switch,
+               "stress_peak_v":    max(collector, switch),
+               "dac_headroom_v":   dac_headroom(args.dir / "osc_dac.dat")}
 
     # test frequency against the amplifier's f0 in normal mode
     if args.f0_file:
@@ -119,20 +135,81 @@ def osc(args):
     return figures
 
 
+def bank_stress(path):
+    """Worst voltage between drain, source, gate and body (at vss) of any
+    bank switch."""
+    t, nodes = waves(path, BANK_NODES + BANK_GATES)
+    body = np.zeros_like(t)
+    return max(stress.across(t, np.column_stack(
+        [nodes[f"v(xdut.xcore.xbank.xu{bit}_{unit}.a)"],
+         nodes[f"v(xdut.xcore.xbank.xu{bit}_{unit}.b)"],
+         nodes[f"v(xdut.xcore.xbank.g{bit})"], body]))
+        for bit, unit in BANK_UNITS)
+
+
+def dac_headroom(path):
+    t, nodes = waves(path, ["v(vdd)"] + DAC_DRAINS)
+    return stress.headroom(t, nodes["v(vdd)"],
+                           np.column_stack([nodes[drain] for drain in DAC_DRAINS]))
+
+
 def ring(args):
     t, (tp, tn) = transient(args.dir / "ring.dat", [TANK_P, TANK_N])
     edge = args.edge_ns * 1e-9
 
-    # a ringdown needs an oscillation to fall from
-    times, peaks = timing.envelope(t, tp - tn)
-    held = peaks[(times > edge - RING_HELD_SPAN) & (times <= edge)]
-    if held.size == 0 or held.min() < RING_HELD_MIN:
-        low = held.min() * 1e3 if held.size else 0.0
-        raise MeasError(f"no oscillation held before the edge: {low:.3g} mV, "
-                        f"under {RING_HELD_MIN * 1e3:.0f} mV")
-    return {"decay_db": timing.decay_db(t, tp - tn, edge + RING_START,
-                                        edge + RING_STOP),
-            "held_mv":  1e3 * held.mean()}
+    # a ringdown needs a settled oscillation to fall from
+    level, spread = hold(t, tp - tn, edge)
+    return {"decay_db":        timing.decay_db(t, tp - tn, edge + RING_START,
+                                               edge + RING_STOP),
+            "held_mv":         1e3 * level,
+            "held_spread_pct": 100 * spread}
+
+
+def hold(t, v, edge):
+    """Envelope held before the edge, which must be large and settled."""
+    level, spread = timing.held(t, v, edge - HELD_SPAN, edge)
+    if level < HELD_MIN:
+        raise MeasError(f"no oscillation held before the edge: "
+                        f"{level * 1e3:.3g} mV, under {HELD_MIN * 1e3:.0f} mV")
+    if spread > HELD_SPREAD:
+        raise MeasError(f"oscillation not settled before the edge: its envelope "
+                        f"strays {spread:.1%} from its mean over the last "
+                        f"{HELD_SPAN * 1e9:.0f} ns, {HELD_SPREAD:.0%} allowed")
+    return level, spread
+
+
+def recover(args):
+    t, (outp, outn) = transient(args.dir / "recover.dat", ["v(lp)", "v(ln)"])
+    out = outp - outn
+    freq = frequency(args)
+    rise, fall = args.edge_ns * 1e-9, args.release_ns * 1e-9
+
+    # The settled tone is fitted at the end of the record. It must match the
+    # tone before test rose, because a slow creep of the gain would otherwise
+    # count as settled and give a short recovery.
+    end = t[-1] - RECOVER_SPAN
+    settled = abs(timing.tone(t, out, freq, end))
+    before = abs(timing.tone(t, out, freq, RECOVER_FROM, rise))
+    drift = 20 * np.log10(settled / before)
+    if abs(drift) > RECOVER_DRIFT:
+        raise MeasError(f"tone at the end is {drift:+.2f} dB from the tone "
+                        f"before test rose, more than {RECOVER_DRIFT:g} dB, "
+                        f"so the gain has not settled within the record")
+
+    recovered = timing.recovery(t, out, fall, settled, RECOVER_BAND)
+    if fall + recovered > end:
+        raise MeasError(f"envelope back within {RECOVER_BAND:g} dB only "
+                        f"{recovered * 1e9:.4g} ns after the edge, inside the "
+                        f"final fit")
+    held, _ = timing.held(t, out, fall - HELD_SPAN, fall)
+    return {"recovery_ns":    recovered * 1e9,
+            "gain_change_db": drift,
+            "tone_mv":        1e3 * settled,
+            "held_mv":        1e3 * held}
+
+
+def power(args):
+    return {"dac_headroom_v": dac_headroom(args.dir / "power_dac.dat")}
 
 
 def chain(args):
@@ -164,8 +241,14 @@ def transient(path, vectors):
     return t, values.T
 
 
+def waves(path, vectors):
+    t, values = read(path, "time", vectors)
+    return t, dict(zip(vectors, values.T))
+
+
 KINDS = {"gain": gain, "tune": tune, "stab": stab, "mm": mm, "qmax": qmax,
-         "osc": osc, "ring": ring, "chain": chain}
+         "osc": osc, "ring": ring, "recover": recover, "power": power,
+         "chain": chain}
 
 
 # ---------------------------------------------------------------- command line
@@ -181,19 +264,22 @@ def parser():
                                    help="folder with the bench data files")
         options[name].set_defaults(run=function)
 
-    for name in ("osc", "ring"):
+    for name in ("osc", "ring", "recover"):
         options[name].add_argument("--edge-ns", type=float, required=True,
                                    help="test pin edge time in ns")
+    options["recover"].add_argument("--release-ns", type=float, required=True,
+                                    help="test pin falling edge time in ns")
     options["osc"].add_argument("--f0-file",
                                 help="file in --dir whose first word is the normal-mode f0 in Hz")
     options["osc"].add_argument("--vddd", type=float, required=True,
                                 help="digital supply in V, fdiv threshold at half")
+    for name in ("chain", "recover"):
+        tone = options[name].add_mutually_exclusive_group(required=True)
+        tone.add_argument("--freq", type=float,
+                          help="tone frequency in Hz")
+        tone.add_argument("--freq-file",
+                          help="file in --dir whose first word is the tone frequency in Hz")
     chain_options = options["chain"]
-    tone = chain_options.add_mutually_exclusive_group(required=True)
-    tone.add_argument("--freq", type=float,
-                      help="tone frequency in Hz")
-    tone.add_argument("--freq-file",
-                      help="file in --dir whose first word is the tone frequency in Hz")
     chain_options.add_argument("--vsource", type=float, required=True,
                                help="open-circuit differential source amplitude in V")
     chain_options.add_argument("--rsource", type=float, default=100.0,

@@ -62,10 +62,20 @@ def envelope(t, v):
 def decay_db(t, v, start, stop):
     """Envelope fall in dB from start to stop, interpolated in dB."""
     times, peaks = envelope(t, v)
-    if start < times[0] or stop > times[-1]:
+    if start < times[0] or stop > t[-1]:
         raise MeasError(f"envelope spans {times[0] * 1e9:.4g} to "
                         f"{times[-1] * 1e9:.4g} ns, not {start * 1e9:.4g} to "
                         f"{stop * 1e9:.4g} ns")
+
+    # A tank that rings down to a residue of a few uV stops crossing zero, so
+    # the envelope ends early. The largest |v| over the last cycle before
+    # stop bounds it there.
+    if stop > times[-1]:
+        cycle = 2 * np.median(np.diff(times))
+        tail = np.abs(v[(t >= max(times[-1], stop - cycle)) & (t <= stop)])
+        residue = max(tail.max(initial=0.0), abs(np.interp(stop, t, v)))
+        times, peaks = np.append(times, stop), np.append(peaks, residue)
+
     # A tank that has rung down to exactly zero must still give a finite
     # figure, so the envelope is floored far below any simulated swing.
     levels = np.interp([start, stop], times,
@@ -73,14 +83,50 @@ def decay_db(t, v, start, stop):
     return float(levels[0] - levels[1])
 
 
+def held(t, v, start, stop):
+    """Mean envelope from start to stop, and the largest relative
+    deviation of a half-cycle peak from that mean."""
+    times, peaks = envelope(t, v)
+    inside = peaks[(times > start) & (times <= stop)]
+    if inside.size < 2:
+        raise MeasError(f"fewer than two half cycles from {start * 1e9:.4g} "
+                        f"to {stop * 1e9:.4g} ns")
+    mean = inside.mean()
+    if mean <= 0:
+        return 0.0, np.inf
+    return float(mean), float(np.abs(inside - mean).max() / mean)
+
+
+def recovery(t, v, start, level, band_db):
+    """Time after start from which every half-cycle peak of v stays within
+    band_db of level, interpolated in dB between the last peak outside the
+    band and the first one inside."""
+    times, peaks = envelope(t, v)
+    after = times > start
+    times, peaks = times[after], peaks[after]
+    if times.size < 2:
+        raise MeasError(f"fewer than two half cycles after {start * 1e9:.4g} ns")
+    off = np.abs(20 * np.log10(np.maximum(peaks, ENVELOPE_FLOOR) / level))
+    outside = np.flatnonzero(off > band_db)
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == times.size - 1:
+        raise MeasError(f"envelope not within {band_db:g} dB of "
+                        f"{level * 1e3:.4g} mV by the end of the record")
+    share = (off[last] - band_db) / (off[last] - off[last + 1])
+    return float(times[last] + share * (times[last + 1] - times[last]) - start)
+
+
 # ---------------------------------------------------------------- tone fit
-def tone(t, v, freq, start):
+def tone(t, v, freq, start, stop=None):
     """Phasor A of v = |A| cos(2 pi freq t + angle A) + offset, fitted over
-    the whole cycles from start to the end of the record."""
-    cycles = int(np.floor((t[-1] - start) * freq))
-    if start < t[0] or cycles < 1:
+    the whole cycles from start to stop, or to the end of the record."""
+    end = t[-1] if stop is None else stop
+    cycles = int(np.floor((end - start) * freq))
+    if start < t[0] or end > t[-1] or cycles < 1:
         raise MeasError(f"no whole cycle of {freq / 1e9:.4g} GHz between "
-                        f"{start * 1e9:.4g} ns and the end of the record")
+                        f"{start * 1e9:.4g} and {end * 1e9:.4g} ns in the record")
 
     # Each sample is weighted by its share of time, because transient steps
     # are uneven. A pure tone is then fitted exactly at any step size.

@@ -43,6 +43,28 @@ def test_peak_off_grid_point():
     assert top.f0 == pytest.approx(F0, rel=5e-3)
 
 
+@pytest.mark.parametrize("order", ["descending", "shuffled", "repeated"])
+def test_peak_refuses_unsorted_sweep(order):
+    f = np.linspace(1e9, 3e9, 401)
+    response = db(impedance(f))
+    if order == "descending":
+        f, response = f[::-1], response[::-1]
+    elif order == "shuffled":
+        swap = np.arange(f.size)
+        swap[[100, 300]] = swap[[300, 100]]
+        f, response = f[swap], response[swap]
+    else:
+        f = np.concatenate([f[:200], f[199:400]])
+    with pytest.raises(MeasError, match="rise strictly"):
+        peak.find(f, response)
+
+
+def test_peak_mismatched_lengths():
+    f = np.linspace(1e9, 3e9, 401)
+    with pytest.raises(MeasError, match="responses"):
+        peak.find(f, db(impedance(f))[:-1])
+
+
 def test_peak_at_sweep_edge():
     f = np.linspace(1e9, 0.9 * F0, 101)
     with pytest.raises(MeasError, match="sweep edge"):

@@ -120,21 +120,68 @@ def test_rejection_at_f0(tmp_path, slope):
 
 
 # ---------------------------------------------------------------- transients
-def test_osc(tmp_path):
+BANK_UNITS = [(bit, unit) for bit in range(4) for unit in range(2 ** bit)]
+DRAINS     = ["dfix", "dq0", "dq1", "dq2", "dq3", "dc0", "dc1", "dc2", "dc3",
+              "dt0", "dt1", "dt2", "dt3", "dtest", "dlim"]
+
+
+def osc_record(directory, collector=("v(outn)", 1.55), switch=((3, 5), 1.5),
+               dip=("dtest", 0.07), on_bit=None, sides=(1.0, 1.0), drop=None):
+    """Test-mode record with fdiv settling as in test_timing, a tank swing
+    of 300 mV a side early and 150 mV in the last 60 ns, one collector
+    pulse, one bank unit whose drain peaks at switch[1] and one DAC drain
+    that comes within dip[1] of vdd. The units of on_bit have their gate at
+    1.2 V and both nodes swinging 0.6 V about ground. sides scales the swing
+    of tp and tn. drop leaves one column out."""
     periods = [12e-9] * 6 + [10e-9, 9.6e-9, 9.45e-9, 9.42e-9] \
         + [9.39e-9, 9.41e-9] * 12
     edges, times, levels = clock(periods, start=2e-9)
     t = time_grid(edges[-1] + 5e-9, times)
-    fdiv = np.interp(t, times, levels)
+    pulse = np.exp(-(((t - 20e-9) / 0.2e-9) ** 2))
+    sine = np.sin(2 * np.pi * 1.7e9 * t)
 
-    # tank swing 300 mV early and 150 mV in the last 60 ns, a spike on tn
+    # tank and collectors
     amplitude = np.where(t < t[-1] - 60e-9, 0.3, 0.15)
-    swing = amplitude * np.sin(2 * np.pi * 1.7e9 * t)
-    spike = 0.6 * np.exp(-(((t - 20e-9) / 0.2e-9) ** 2))
-    tp, tn = 1.0 + swing, 1.0 - swing + spike
-    write_wave(tmp_path / "osc.dat", t, {"v(fdiv)": fdiv, "v(xdut.tp)": tp,
-                                         "v(xdut.tn)": tn})
+    tank = {"v(fdiv)":    np.interp(t, times, levels),
+            "v(xdut.tp)": 1.19 + sides[0] * amplitude * sine,
+            "v(xdut.tn)": 1.19 - sides[1] * amplitude * sine,
+            "v(outp)":    1.05 + 0.1 * sine,
+            "v(outn)":    1.05 - 0.1 * sine}
+    tank[collector[0]] = np.maximum(tank[collector[0]], collector[1] * pulse)
 
+    # The bank and DAC files are each read on their own, so a short record
+    # does for them.
+    t_short = time_grid(40e-9, seed=2)
+    pulse = np.exp(-(((t_short - 20e-9) / 0.2e-9) ** 2))
+    sine = np.sin(2 * np.pi * 1.7e9 * t_short)
+
+    # bank switches
+    bank = {}
+    for bit, unit in BANK_UNITS:
+        peak = switch[1] - 1.2 if (bit, unit) == switch[0] else 0.1
+        drain, source = 1.2 + peak * sine, 1.2 - 0.1 * sine
+        if bit == on_bit:
+            drain = source = 0.6 * sine
+        bank[f"v(xdut.xcore.xbank.xu{bit}_{unit}.a)"] = drain
+        bank[f"v(xdut.xcore.xbank.xu{bit}_{unit}.b)"] = source
+    for bit in range(4):
+        bank[f"v(xdut.xcore.xbank.g{bit})"] = np.full_like(t_short, 1.2 * (bit == on_bit))
+
+    # DAC copies
+    dac = {"v(vdd)": np.full_like(t_short, 1.2)}
+    for drain in DRAINS:
+        dac[f"v(xdut.xcore.xdac.{drain})"] = 1.0 + (drain == dip[0]) * (0.2 - dip[1]) * pulse
+
+    for name, time, columns in (("osc.dat", t, tank),
+                                ("osc_bank.dat", t_short, bank),
+                                ("osc_dac.dat", t_short, dac)):
+        columns.pop(drop, None)
+        write_wave(directory / name, time, columns)
+    return edges
+
+
+def test_osc(tmp_path):
+    edges = osc_record(tmp_path)
     code, figures, error = post("osc", "--dir", tmp_path, "--edge-ns", 70,
                                 "--vddd", 1.2)
     assert code == 0, error
@@ -142,8 +189,11 @@ def test_osc(tmp_path):
                                                  abs=1e-3)
     assert figures["fdiv_mhz"] == pytest.approx(1e-6 / 9.4e-9, rel=1e-5)
     assert figures["tank_swing_mv"] == pytest.approx(150.0, abs=1.0)
-    assert tn.max() > tp.max() + 0.2
-    assert figures["collector_peak_v"] == pytest.approx(tn.max(), abs=1e-5)
+    assert figures["tank_peak_mv"] == pytest.approx(300.0, abs=2.0)
+    assert figures["collector_peak_v"] == pytest.approx(1.55, abs=2e-3)
+    assert figures["switch_peak_v"] == pytest.approx(1.5, abs=2e-3)
+    assert figures["stress_peak_v"] == pytest.approx(1.55, abs=2e-3)
+    assert figures["dac_headroom_v"] == pytest.approx(0.07, abs=1e-4)
     assert "test_offset_pct" not in figures
 
     # 16 times 1/9.4 ns against f0 of 1.7 GHz, above and below
@@ -158,6 +208,61 @@ def test_osc(tmp_path):
     code, _, error = post("osc", "--dir", tmp_path, "--edge-ns", 70,
                           "--vddd", 1.2, "--f0-file", "f0.txt")
     assert code == 1 and "no frequency" in error
+
+
+@pytest.mark.parametrize("collector, switch, dip, stress", [
+    (("v(xdut.tn)", 1.7), ((0, 0), 1.55), ("dfix", 0.12), 1.7),
+    (("v(outp)", 1.52), ((3, 7), 1.65), ("dq2", 0.03), 1.65)],
+    ids=["collector worst", "switch worst"])
+def test_osc_worst_of_each(tmp_path, collector, switch, dip, stress):
+    osc_record(tmp_path, collector, switch, dip)
+    code, figures, error = post("osc", "--dir", tmp_path, "--edge-ns", 70,
+                                "--vddd", 1.2)
+    assert code == 0, error
+    assert figures["collector_peak_v"] == pytest.approx(collector[1], abs=2e-3)
+    assert figures["switch_peak_v"] == pytest.approx(switch[1], abs=2e-3)
+    assert figures["stress_peak_v"] == pytest.approx(stress, abs=2e-3)
+    assert figures["dac_headroom_v"] == pytest.approx(dip[1], abs=1e-4)
+
+
+@pytest.mark.parametrize("sides", [(1.2, 1.0), (1.0, 1.3)])
+def test_osc_larger_side(tmp_path, sides):
+    osc_record(tmp_path, sides=sides)
+    code, figures, error = post("osc", "--dir", tmp_path, "--edge-ns", 70,
+                                "--vddd", 1.2)
+    assert code == 0, error
+    assert figures["tank_swing_mv"] == pytest.approx(150 * max(sides), abs=1.0)
+    assert figures["tank_peak_mv"] == pytest.approx(300 * max(sides), abs=2.0)
+
+
+def test_osc_gate_to_drain(tmp_path):
+    # An on gate at 1.2 V over nodes swinging down to -0.6 V puts 1.8 V from
+    # gate to drain, more than any node reaches above the body.
+    osc_record(tmp_path, on_bit=2)
+    code, figures, error = post("osc", "--dir", tmp_path, "--edge-ns", 70,
+                                "--vddd", 1.2)
+    assert code == 0, error
+    assert figures["switch_peak_v"] == pytest.approx(1.8, abs=2e-3)
+
+
+@pytest.mark.parametrize("drop", ["v(xdut.xcore.xbank.xu3_7.b)",
+                                  "v(xdut.xcore.xbank.g1)",
+                                  "v(xdut.xcore.xdac.dt3)", "v(outn)"])
+def test_osc_missing_node(tmp_path, drop):
+    osc_record(tmp_path, drop=drop)
+    code, figures, error = post("osc", "--dir", tmp_path, "--edge-ns", 70,
+                                "--vddd", 1.2)
+    assert code == 1 and not figures
+    assert "header" in error
+
+
+def test_osc_missing_file(tmp_path):
+    osc_record(tmp_path)
+    (tmp_path / "osc_dac.dat").unlink()
+    code, figures, error = post_command("osc", "--dir", tmp_path, "--edge-ns", 70,
+                                        "--vddd", 1.2)
+    assert code == 1 and not figures
+    assert "osc_dac.dat: cannot read" in error
 
 
 def test_ring(tmp_path):
@@ -185,6 +290,116 @@ def test_ring_without_oscillation(tmp_path):
     code, figures, error = post("ring", "--dir", tmp_path, "--edge-ns", 30)
     assert code == 1 and not figures
     assert "no oscillation held" in error
+
+
+@pytest.mark.parametrize("rate", [1 / 30e-9, -1 / 30e-9], ids=["growing", "falling"])
+def test_ring_not_settled(tmp_path, rate):
+    # A start still under way (or a burst dying away) before the edge is no
+    # settled oscillation, even where it is large.
+    t = time_grid(120e-9)
+    edge = 30e-9
+    envelope = 0.4 * np.exp(rate * (np.minimum(t, edge) - edge))
+    differential = envelope * np.where(t < edge, 1, np.exp(-(t - edge) / 8e-9)) \
+        * np.sin(2 * np.pi * 1.7e9 * t)
+    write_wave(tmp_path / "ring.dat", t, {"v(xdut.tp)": 0.9 + differential / 2,
+                                          "v(xdut.tn)": 0.9 - differential / 2})
+    code, figures, error = post_command("ring", "--dir", tmp_path, "--edge-ns", 30)
+    assert code == 1 and not figures
+    assert "not settled before the edge" in error
+
+
+def test_ring_spread_within_limit(tmp_path):
+    # 3 % of ripple on the held envelope passes, and is printed.
+    t = time_grid(120e-9)
+    edge = 30e-9
+    held = 0.4 * (1 + 0.03 * np.sin(2 * np.pi * 0.1e9 * t))
+    differential = held * np.where(t < edge, 1, np.exp(-(t - edge) / 8e-9)) \
+        * np.sin(2 * np.pi * 1.7e9 * t)
+    write_wave(tmp_path / "ring.dat", t, {"v(xdut.tp)": 0.9 + differential / 2,
+                                          "v(xdut.tn)": 0.9 - differential / 2})
+    code, figures, error = post("ring", "--dir", tmp_path, "--edge-ns", 30)
+    assert code == 0, error
+    assert figures["held_spread_pct"] == pytest.approx(3.0, abs=0.3)
+
+
+# ---------------------------------------------------------------- recover
+FTONE = 1.7e9
+
+
+def recover_record(directory, stop=200e-9, tau=10e-9, end_gain=1.0,
+                   burst=None):
+    """Tone of 20 mV at FTONE, a 300 mV test oscillation at 1.75 GHz from
+    30 ns to 100 ns that stops dead, and a gain that is halved until 100 ns
+    and creeps back to end_gain with time constant tau. burst is the start
+    of a 2 ns burst of 100 mV at 2.7 GHz, whose two beats against the tone
+    leave the tone fit alone."""
+    t = time_grid(stop)
+    gain = np.where(t < 30e-9, 1.0,
+                    end_gain - (end_gain - 0.5) * np.exp(-np.maximum(t - 100e-9, 0) / tau))
+    test = 0.3 * ((t > 30e-9) & (t < 100e-9))
+    out = 0.02 * gain * np.cos(2 * np.pi * FTONE * t) \
+        + test * np.sin(2 * np.pi * 1.75e9 * t)
+    if burst is not None:
+        out = out + 0.1 * (np.abs(t - burst - 1e-9) < 1e-9) * np.sin(2 * np.pi * 2.7e9 * t)
+    write_wave(directory / "recover.dat", t, {"v(lp)": 0.5 * out, "v(ln)": -0.5 * out})
+    (directory / "freq.txt").write_text(f"{FTONE:.9e}\n")
+
+
+def recover_post(directory):
+    return post("recover", "--dir", directory, "--edge-ns", 30, "--release-ns", 100,
+                "--freq-file", "freq.txt")
+
+
+def test_recover(tmp_path):
+    # The gain creeps from 6 dB low: within 1 dB after tau ln(0.5 / 0.109).
+    recover_record(tmp_path)
+    code, figures, error = recover_post(tmp_path)
+    assert code == 0, error
+    assert figures["recovery_ns"] == pytest.approx(10 * np.log(0.5 / (1 - 10 ** -0.05)),
+                                                   abs=0.2)
+    assert figures["gain_change_db"] == pytest.approx(0.0, abs=0.01)
+    assert figures["tone_mv"] == pytest.approx(20.0, rel=1e-3)
+    assert figures["held_mv"] > 250
+
+
+def test_recover_gain_drift(tmp_path):
+    # A record that ends 0.8 dB above the gain before test rose is too short.
+    recover_record(tmp_path, end_gain=10 ** (0.8 / 20))
+    code, figures, error = recover_post(tmp_path)
+    assert code == 1 and not figures
+    assert "+0.80 dB" in error and "not settled" in error
+
+
+def test_recover_inside_final_fit(tmp_path):
+    # A burst 20 ns after the edge lands inside the fit over the last 20 ns.
+    recover_record(tmp_path, stop=130e-9, tau=1e-9, burst=120e-9)
+    code, figures, error = recover_post(tmp_path)
+    assert code == 1 and not figures
+    assert "inside the final fit" in error
+
+
+def test_recover_frequency_missing(tmp_path):
+    recover_record(tmp_path)
+    (tmp_path / "freq.txt").unlink()
+    code, _, error = post_command("recover", "--dir", tmp_path, "--edge-ns", 30,
+                                  "--release-ns", 100, "--freq-file", "freq.txt")
+    assert code == 1 and "no frequency" in error
+
+
+# ---------------------------------------------------------------- power
+def test_power_headroom(tmp_path):
+    t = time_grid(20e-9)
+    columns = {"v(vdd)": np.full_like(t, 1.08)}
+    for k, drain in enumerate(DRAINS):
+        columns[f"v(xdut.xcore.xdac.{drain})"] = np.full_like(t, 0.90 + 0.005 * k)
+    write_wave(tmp_path / "power_dac.dat", t, columns)
+    code, figures, error = post("power", "--dir", tmp_path)
+    assert code == 0, error
+    assert figures == pytest.approx({"dac_headroom_v": 1.08 - (0.90 + 0.005 * (len(DRAINS) - 1))})
+
+    (tmp_path / "power_dac.dat").unlink()
+    code, figures, error = post_command("power", "--dir", tmp_path)
+    assert code == 1 and "power_dac.dat: cannot read" in error
 
 
 def test_chain(tmp_path):

@@ -89,6 +89,19 @@ def test_decay_to_exact_zero():
     assert decay > 150
 
 
+@pytest.mark.parametrize("residue", [1e-6, -1e-6])
+def test_decay_to_dc_residue(residue):
+    # After about 15 ns the ringing is under a 1 uV residue and stops crossing
+    # zero. The level at the end is then the residue, 68.6 dB under 2.7 mV.
+    t = time_grid(120e-9)
+    edge = 30e-9
+    v = ringdown(t, edge, 1e-9) + residue
+    times, _ = timing.envelope(t, v)
+    assert times[-1] < edge + 20e-9
+    decay = timing.decay_db(t, v, edge + 5e-9, edge + 55e-9)
+    assert decay == pytest.approx(20 * np.log10(0.4 * np.exp(-5) / 1e-6), abs=0.3)
+
+
 def test_decay_outside_record():
     t = time_grid(50e-9)
     with pytest.raises(MeasError, match="envelope spans"):
@@ -112,3 +125,76 @@ def test_tone_without_whole_cycle():
     t = time_grid(10e-9)
     with pytest.raises(MeasError, match="no whole cycle"):
         timing.tone(t, np.sin(2 * np.pi * FTANK * t), FTANK, 9.9e-9)
+
+
+# ---------------------------------------------------------------- held envelope
+def test_held_settled():
+    t = time_grid(100e-9)
+    v = 0.3 * (1 + 0.02 * np.sin(2 * np.pi * 50e6 * t)) * np.sin(2 * np.pi * FTANK * t)
+    level, spread = timing.held(t, v, 60e-9, 80e-9)
+    assert level == pytest.approx(0.3, rel=5e-3)
+    assert spread == pytest.approx(0.02, abs=2e-3)
+
+
+@pytest.mark.parametrize("rate", [1 / 40e-9, -1 / 40e-9], ids=["growing", "falling"])
+def test_held_drifting(rate):
+    # e^(rate t) over 20 ns strays about 25 % from its mean either way
+    t = time_grid(100e-9)
+    v = 0.1 * np.exp(rate * (t - 70e-9)) * np.sin(2 * np.pi * FTANK * t)
+    _, spread = timing.held(t, v, 60e-9, 80e-9)
+    times = np.linspace(60e-9, 80e-9, 2001)
+    expected = np.exp(rate * (times - 70e-9))
+    assert spread == pytest.approx(np.abs(expected / expected.mean() - 1).max(), abs=0.01)
+    assert spread > 0.2
+
+
+def test_held_empty_window():
+    t = time_grid(50e-9)
+    with pytest.raises(MeasError, match="fewer than two"):
+        timing.held(t, np.sin(2 * np.pi * FTANK * t), 60e-9, 80e-9)
+
+
+# ---------------------------------------------------------------- recovery
+BAND_LOW  = 1 - 10 ** (-1 / 20)   # 0.109 below
+BAND_HIGH = 10 ** (1 / 20) - 1    # 0.122 above
+
+
+@pytest.mark.parametrize("start, sign, expected", [
+    (0.5, -1, np.log(0.5 / BAND_LOW)),       # gain creeps up from 6 dB low
+    (1.0, 1, np.log(1.0 / BAND_HIGH))],      # gain falls from 6 dB high
+    ids=["from below", "from above"])
+def test_recovery_known_time(start, sign, expected):
+    edge, tau = 40e-9, 10e-9
+    t = time_grid(150e-9)
+    gain = 1 + sign * start * np.exp(-np.maximum(t - edge, 0) / tau)
+    v = 0.02 * gain * np.cos(2 * np.pi * FTANK * t)
+    recovered = timing.recovery(t, v, edge, 0.02, 1.0)
+    assert recovered == pytest.approx(expected * tau, abs=0.2e-9)
+
+
+def test_recovery_after_held_oscillation():
+    # A 300 mV oscillation at another frequency stops dead at the edge, so
+    # the tone is within its band from the first half cycle after it.
+    edge = 50e-9
+    t = time_grid(120e-9)
+    held = 0.3 * (t < edge) * np.sin(2 * np.pi * 1.8e9 * t)
+    v = held + 0.02 * np.cos(2 * np.pi * FTANK * t)
+    assert timing.recovery(t, v, edge, 0.02, 1.0) < 0.5 / FTANK
+    assert timing.recovery(t, v, 20e-9, 0.02, 1.0) > 29e-9
+
+
+def test_recovery_not_by_the_end():
+    t = time_grid(100e-9)
+    v = 0.02 * (1 - 0.5 * np.exp(-t / 200e-9)) * np.cos(2 * np.pi * FTANK * t)
+    with pytest.raises(MeasError, match="by the end of the record"):
+        timing.recovery(t, v, 10e-9, 0.02, 1.0)
+
+
+def test_tone_window_inside_record():
+    t = time_grid(40e-9)
+    phase = 2 * np.pi * FTANK * t
+    v = np.where(t < 20e-9, 0.1, 0.3) * np.cos(phase)
+    assert abs(timing.tone(t, v, FTANK, 2e-9, 18e-9)) == pytest.approx(0.1, rel=1e-3)
+    assert abs(timing.tone(t, v, FTANK, 22e-9)) == pytest.approx(0.3, rel=1e-3)
+    with pytest.raises(MeasError, match="no whole cycle"):
+        timing.tone(t, v, FTANK, 2e-9, 41e-9)

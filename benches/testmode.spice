@@ -1,0 +1,87 @@
+* ============================================================================
+* testmode.spice  test-mode start-up shared by the osc benches
+* ============================================================================
+* A deck sets ccode, qcode, edge and rsource (the RF source a side in test
+* mode) before it includes this file.
+*
+* Initial imbalance: a 1 fC charge step into tp at the test edge, through
+* 1 fF from a 1 V step. Without it the symmetric tank never starts, because
+* ngspice devices are silent in transient.
+
+.include benches/fixture.spice
+
+* ---------------------------------------------------------------- test pin and kick
+Vtest  tests 0     pwl(0 0 {edge} 0 {edge+100p} {vdd})
+Vkick  kick  0     pwl(0 0 {edge} 0 {edge+100p} 1)
+Ckick  kick  xdut.tp 1f
+
+* ---------------------------------------------------------------- source and tester load
+Vsp    sp    0     dc 0 ac 0.5
+Vsn    sn    0     dc 0 ac -0.5
+Rsp    sp    xp    {rsource}
+Rsn    sn    xn    {rsource}
+Cip    xp    inp   10n
+Cin    xn    inn   10n
+Cop    outp  lp    10n
+Con    outn  ln    10n
+Rlp    lp    0     50
+Rln    ln    0     50
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* ---------------------------------------------------------------- normal-mode f0
+* f0 is always taken from a 50 ohm source, and the test-mode source is put
+* back before the transient.
+let rtest = @rsp[resistance]
+alter rsp = 50
+alter rsn = 50
+ac lin 321 1.0e9 2.6e9
+let gain = abs(v(lp)-v(ln))
+let top = vecmax(gain)
+meas ac f0 when gain=top*0.999999 rise=1
+echo "$&f0" > osc_f0.txt
+alter rsp = $&rtest
+alter rsn = $&rtest
+
+* ---------------------------------------------------------------- probes
+* Collectors and the divided output
+set tank = ( v(fdiv) v(xdut.tp) v(xdut.tn) v(outp) v(outn) )
+
+* Bank switches: drain and source of every unit, then the four gates
+set bank = ( v(xdut.xcore.xbank.xu0_0.a) v(xdut.xcore.xbank.xu0_0.b)
++            v(xdut.xcore.xbank.xu1_0.a) v(xdut.xcore.xbank.xu1_0.b)
++            v(xdut.xcore.xbank.xu1_1.a) v(xdut.xcore.xbank.xu1_1.b)
++            v(xdut.xcore.xbank.xu2_0.a) v(xdut.xcore.xbank.xu2_0.b)
++            v(xdut.xcore.xbank.xu2_1.a) v(xdut.xcore.xbank.xu2_1.b)
++            v(xdut.xcore.xbank.xu2_2.a) v(xdut.xcore.xbank.xu2_2.b)
++            v(xdut.xcore.xbank.xu2_3.a) v(xdut.xcore.xbank.xu2_3.b)
++            v(xdut.xcore.xbank.xu3_0.a) v(xdut.xcore.xbank.xu3_0.b)
++            v(xdut.xcore.xbank.xu3_1.a) v(xdut.xcore.xbank.xu3_1.b)
++            v(xdut.xcore.xbank.xu3_2.a) v(xdut.xcore.xbank.xu3_2.b)
++            v(xdut.xcore.xbank.xu3_3.a) v(xdut.xcore.xbank.xu3_3.b)
++            v(xdut.xcore.xbank.xu3_4.a) v(xdut.xcore.xbank.xu3_4.b)
++            v(xdut.xcore.xbank.xu3_5.a) v(xdut.xcore.xbank.xu3_5.b)
++            v(xdut.xcore.xbank.xu3_6.a) v(xdut.xcore.xbank.xu3_6.b)
++            v(xdut.xcore.xbank.xu3_7.a) v(xdut.xcore.xbank.xu3_7.b)
++            v(xdut.xcore.xbank.g0) v(xdut.xcore.xbank.g1)
++            v(xdut.xcore.xbank.g2) v(xdut.xcore.xbank.g3) )
+
+* DAC copies: the supply, then every drain
+set dac = ( v(vdd) v(xdut.xcore.xdac.dfix)
++           v(xdut.xcore.xdac.dq0) v(xdut.xcore.xdac.dq1) v(xdut.xcore.xdac.dq2) v(xdut.xcore.xdac.dq3)
++           v(xdut.xcore.xdac.dc0) v(xdut.xcore.xdac.dc1) v(xdut.xcore.xdac.dc2) v(xdut.xcore.xdac.dc3)
++           v(xdut.xcore.xdac.dt0) v(xdut.xcore.xdac.dt1) v(xdut.xcore.xdac.dt2) v(xdut.xcore.xdac.dt3)
++           v(xdut.xcore.xdac.dtest) v(xdut.xcore.xdac.dlim) )
+
+* ---------------------------------------------------------------- test mode
+* A 20 ps step keeps 25 points a cycle at 2 GHz. The 500 ns record still
+* holds the 16 fdiv periods that settling needs after a start 300 ns late.
+save $tank $bank $dac
+tran 20p 500n 0 20p
+meas tran output_dc_v avg v(outp) from=450n to=500n
+wrdata osc.dat $tank
+wrdata osc_bank.dat $bank
+wrdata osc_dac.dat $dac
+.endc
