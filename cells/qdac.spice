@@ -27,7 +27,7 @@ Xbit3   q3 c3 test testb qb3 qs3 cb3 cs3 tb3 ts3 vdd vss  qdac_bit
 * the dump, so the load on gdac never changes and a code step or the test
 * edge leaves it undisturbed. One unit (w=16u) carries 9.8 uA at tt into a
 * reference that copies one pair side 1:1. Each switch drops under 20 mV.
-XMsfix  dfix   gdac   vdd    vdd  sg13_lv_pmos w=16u l=0.5u ng=4 m=23 ad=3.48p as=3.48p pd=25.7u ps=25.7u   ; 23 units always on, Q code 15 near half the start current at tt
+XMsfix  dfix   gdac   vdd    vdd  sg13_lv_pmos w=16u l=0.5u ng=4 m=15 ad=3.48p as=3.48p pd=25.7u ps=25.7u   ; 15 units always on, the default code between gain when cold and noise when hot
 XMofix  vbq    vss    dfix   vdd  sg13_lv_pmos w=32u l=0.13u ng=8 ad=5.8p as=5.8p pd=42.9u ps=42.9u
 XMsq0   dq0    gdac   vdd    vdd  sg13_lv_pmos w=16u l=0.5u ng=4 ad=3.48p as=3.48p pd=25.7u ps=25.7u   ; qcode bit 0, 1 unit
 XMoq0   vbq    qb0    dq0    vdd  sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
@@ -65,7 +65,7 @@ XMdt2   vss    ts2    dt2    vdd  sg13_lv_pmos w=64u l=0.13u ng=16 ad=10.44p as=
 XMst3   dt3    gdac   vdd    vdd  sg13_lv_pmos w=96u l=0.5u ng=24 m=8 ad=13.9p as=13.9p pd=102.6u ps=102.6u   ; ccode bit 3, 48 more units in test mode
 XMot3   vbq    tb3    dt3    vdd  sg13_lv_pmos w=128u l=0.13u ng=32 ad=19.72p as=19.72p pd=145.86u ps=145.86u
 XMdt3   vss    ts3    dt3    vdd  sg13_lv_pmos w=128u l=0.13u ng=32 ad=19.72p as=19.72p pd=145.86u ps=145.86u
-XMstest dtest  gdac   vdd    vdd  sg13_lv_pmos w=16u l=0.5u ng=4 m=58 ad=3.48p as=3.48p pd=25.7u ps=25.7u   ; 58 units, past the start current at slow_cold ccode 0 with the fixed 23
+XMstest dtest  gdac   vdd    vdd  sg13_lv_pmos w=16u l=0.5u ng=4 m=66 ad=3.48p as=3.48p pd=25.7u ps=25.7u   ; 66 units, past the start current at slow_cold ccode 0 with the fixed 15
 XMotest vbq    testb  dtest  vdd  sg13_lv_pmos w=160u l=0.13u ng=40 ad=24.36p as=24.36p pd=180.18u ps=180.18u
 XMdtest vss    testd  dtest  vdd  sg13_lv_pmos w=160u l=0.13u ng=40 ad=24.36p as=24.36p pd=180.18u ps=180.18u
 
@@ -77,7 +77,7 @@ XQr1    vbq    br     vss    vss  npn13G2 Nx=1
 XQr2    vbq    br     vss    vss  npn13G2 Nx=1
 XQr3    vbq    br     vss    vss  npn13G2 Nx=1
 XQr4    vbq    br     vss    vss  npn13G2 Nx=1
-XRr     vbq    br     vss rppd w=0.5u l=309u      ; 157 kohm, as a pair side's feed
+XRr     vbq    br     vss rppd w=0.5u l=391u      ; 201 kohm, as a pair side's feed
 XRrt    frt    br     vss rppd w=0.5u l=55u       ; 28 kohm, test mode only
 XMrt    frt    testb  vbq    vdd  sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 XCr     vbq    vss    cap_cmim w=20u l=20u        ; 0.6 pF holds vbq against the pair's swing

@@ -18,8 +18,8 @@ XCcn   tp   bn   cap_cmim w=4.1u l=4.1u
 * falls. Test mode puts 28 kohm in parallel, which keeps the feed's drop near
 * 40 mV at slow_cold ccode 15 and still lets the pair compress with swing. rppd, because rhigh's
 * temperature slope would double the drop when cold.
-XRbp   vbq  bp   vss rppd w=0.5u l=309u    ; 157 kohm
-XRbn   vbq  bn   vss rppd w=0.5u l=309u
+XRbp   vbq  bp   vss rppd w=0.5u l=391u    ; 201 kohm
+XRbn   vbq  bn   vss rppd w=0.5u l=391u
 XRtp   ftp  bp   vss rppd w=0.5u l=55u     ; 28 kohm, test mode only
 XRtn   ftn  bn   vss rppd w=0.5u l=55u
 XMtp   ftp  testb vbq vdd sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u

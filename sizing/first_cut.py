@@ -54,8 +54,8 @@ C_BASE      = 25e-15        # pair base node a side, junctions and wiring
 UNIT_W       = 16.0         # um, one DAC unit at L = 0.5 um
 UNIT_SIDE    = 9.8e-6       # one DAC unit, gdac copy of 20 uA scaled by 4.9/10, into a 1:1 reference
 I_START      = {0: 81, 8: 101, 15: 133.5}   # start current in units, tt, normal mode, 1/Q of the Q sweep taken to zero
-CODE15_SHARE = 0.5          # code 15 over I_start at ccode 8 (mu, ringdown and mismatch)
-NORMAL_STEP  = 1.5          # units a ccode step in both modes, code 15 at 0.47 and 0.45 I_start at ccode 0 and 15
+CODE15_SHARE = 0.42         # code 15 over I_start at ccode 8, from gain at slow_cold against noise at fast_hot
+NORMAL_STEP  = 1.5          # units a ccode step in both modes, code 15 at 0.37 and 0.39 I_start at ccode 0 and 15
 TEST_CCODE0  = 81           # test-mode units at ccode 0, from the test-mode transients at slow_cold and fast_hot
 TEST_STEP    = 6            # more units a ccode step in test mode, from the same transients (slow_cold ccode 15 start)
 IREF_FAST    = 22e-6 * (85 + 273.15) / (27 + 273.15) / 20e-6   # DAC scale at fast_hot against tt
@@ -115,7 +115,7 @@ def sizes():
     out.append(("qpair", "XCcp", "w", mim_side(c_couple) * 1e-6,
                 f"coupling {c_couple * 1e15:.0f} fF, ratio {K_COUPLE}"))
     fixed = round(CODE15_SHARE * I_START[8]) - 15 - 8 * NORMAL_STEP
-    out.append(("qdac", "XMsfix", "m", fixed, "fixed units, code 15 at 0.5 I_start at ccode 8"))
+    out.append(("qdac", "XMsfix", "m", fixed, f"fixed units, code 15 at {CODE15_SHARE} I_start at ccode 8"))
     out.append(("qdac", "XMsc0", "w", UNIT_W * NORMAL_STEP * 1e-6,
                 f"{NORMAL_STEP} units a ccode step in both modes"))
     out.append(("qdac", "XMst0", "w", UNIT_W * TEST_STEP * 1e-6,
