@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/tflna.toml
 BENCHES := gain tune stab noise mm qmax power chain osc osc50 ring recover qsweep
 
-.PHONY: setup tables sizing main test check signoff clean
+.PHONY: setup tables sizing main results test check signoff clean
 
 # ---------------------------------------------------------------- set-up
 setup:
@@ -29,11 +29,15 @@ tt-%:
 
 main: $(addprefix tt-,$(BENCHES))
 	$(PYTHON) scripts/plots.py
+
+# The table needs the whole sign-off run of the corners, so it comes after
+# make check.
+results:
 	$(PYTHON) scripts/results.py
 
 # ---------------------------------------------------------------- crossings outside CI
 # Both targets record runs that CI cannot afford. A missed row is a result
-# here, so make carries on past it and collect judges the records.
+# here, so make carries on past it, and collect lists every record.
 CROSSINGS   := fast_hot_low,slow_cold_high,fast_hot_iref22_wcs,slow_cold_iref18_bcs,ff_passive_wcs,ss_passive_bcs,sf,fs
 CROSS_JOBS  ?= 2
 CROSS_SIM   := signoff sim crossings/crossings.toml -j $(CROSS_JOBS)
@@ -43,6 +47,7 @@ RING_SAMPLES ?= 30
 .PHONY: crossings mismatch
 crossings:
 	-$(CROSS_SIM) gain tune noise --corner $(CROSSINGS) --out build/crossings/signal
+	-$(CROSS_SIM) noise --corner tt,fast_hot,tt_hbt_wcs,fast_hot_hbt_wcs --out build/crossings/noise_hbt
 	-$(CROSS_SIM) readout --corner $(CROSSINGS),slow_cold_mim_bcs --out build/crossings/readout
 	-$(CROSS_SIM) osc --corner $(CROSSINGS) --at ccode=0,15 --out build/crossings/osc
 	-$(CROSS_SIM) osc --corner fast_hot,slow_cold,tt --at ccode=0,15,8 --at rsource=1e-3 --out build/crossings/osc_shorted
@@ -59,9 +64,10 @@ test: sizing
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests sizing
 
 signoff:
+	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 
-check: test signoff
+check: test layout signoff
 
 clean:
 	rm -rf build

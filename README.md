@@ -8,9 +8,11 @@ tank whose loss is partly cancelled by an npn13G2 pair cross-coupled through
 capacitors, with grounded emitters and biased through its bases. A 4-bit MIM
 bank tunes the tank, a 4-bit current DAC sets the pair's bias and so the
 loaded Q, and a capacitive tap feeds a 50 ohm back-terminated output pair. In
-test mode the pair is forced past oscillation, and the tank frequency is
-divided by 16 for a counter on one digital pin. Supply is 1.08 to 1.32 V over
--40 to 85 C.
+test mode the pair is forced past oscillation, lna_in is turned off at its
+emitters with its feedback path opened, an uncrossed npn pair on the tank
+holds the swing near 180 mV a side within each cycle, and the tank frequency
+is divided by 16 for a counter on one digital pin. Supply is 1.08 to 1.32 V
+over -40 to 85 C.
 
 ```
            vdd ---- coil ----+---------------+---- coil ---- vdd
@@ -61,24 +63,26 @@ capacitor codes, and the loaded Q and peak gain over the 16 Q codes.
 ## Running it
 
 The machine needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python
-3.11 and `signoff`, the sign-off command that judges every figure against
-the specification's limits. Only a run whose last line is SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that everything that failed stands in
-`signoff/pending`.
+3.11 with the packages in requirements.txt (gdstk draws the core), KLayout's
+Python module as `$PYTHON_EXE`, and `signoff`, the sign-off command that
+judges every figure against the specification's limits. Only a run whose
+last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed stands in `signoff/pending`.
 
-Set up and run the main job (every bench at tt, the plots and the results
-table above):
+Set up, draw the core and run every bench at tt with the plots:
 
-    make setup && make main
+    make setup && make layout && make main
 
-Pass the tests (measurement and sizing tests, then `signoff run` over all
-corners and mismatch), as CI does:
+Pass the tests (measurement and sizing tests, then `signoff run` on
+signoff/core.toml and signoff/tflna.toml over all corners and mismatch), as
+CI does, and write the results table above from that run:
 
-    make check
+    make check && make results
 
 Other targets: `make tables` sweeps the device tables again, `make sizing`
-compares the first-cut sizes with the cells, and `make tt-BENCH` runs one
-bench at tt.
+compares the first-cut sizes with the cells, `make tt-BENCH` runs one bench
+at tt, and `make crossings` and `make mismatch` run the records outside CI
+(doc/crossings.rst and doc/mismatch_q15.rst).
 
 ## Contents
 
@@ -88,17 +92,23 @@ The project is laid out as follows.
 |---|---|
 | cells/ | one SPICE subcircuit a block: lna_in, qpair, capbank, qdac, bias, lna_out, cml2cmos, div16, core and the top level tflna |
 | models/ | the lumped coil model (2.0 nH a side, Q of 15) |
-| benches/ | ngspice decks, one a group of rows, and their shared fixture |
-| meas/ | S-parameters, peak, mu, coverage and transient measurements, with `python3 -m meas.post` |
+| layout/ | the gdstk script that draws the resonator core from the kit's device cells into build/layout |
+| benches/ | ngspice decks, one a group of rows, and their shared fixtures |
+| meas/ | S-parameters, peak, mu, coverage, transient and stress measurements, with `python3 -m meas.post` |
 | sizing/ | device sweeps, their tables and the first-cut sizing script |
 | scripts/ | plots and the results table |
-| signoff/ | the sign-off configuration, the locked limits and corners, and the pending list |
-| doc/ | design review, notes on design failures, plots |
-| tests/ | tests of the measurement code, and the test inputs in tests/cases/ |
+| signoff/ | the sign-off configurations (tflna and the drawn core), the locked limits and corners, and the pending list |
+| crossings/ | the crossing corners and the mismatch record's benches, run outside CI |
+| doc/ | design review, crossing and mismatch records, notes on design failures, plots |
+| tests/ | tests of the measurement code, test inputs in tests/cases/ and the planted faults in tests/faults/ |
 
 ## Status
 
-The whole circuit is at transistor level and is judged at tt. Corners,
-mismatch at the corners, the drawn core, the Verilog-A model, the counter and
-its flow, and the planted faults are not done yet; `signoff/pending` lists
-each of them with its reason, and CI prints it.
+The whole circuit is at transistor level and is judged at three corners,
+with mismatch on the balance row. The test mode is under control: its
+swing, start-up stress, DAC headroom, settling with the RF input open and at
+50 ohm, ringdown and gain recovery each have a row. The resonator core is
+drawn. The Verilog-A model, the counter and its flow, their two planted
+faults and the datasheet are not done yet; `signoff/pending` lists each of
+them, and every open case of the crossings, with its reason, and CI prints
+it.
