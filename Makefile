@@ -61,7 +61,7 @@ mismatch:
 
 # ---------------------------------------------------------------- tests and sign-off
 test: sizing
-	$(PYTHON) -m pytest -q -p no:cacheprovider tests sizing
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests sizing crossings
 
 signoff:
 	signoff run signoff/core.toml

@@ -49,10 +49,6 @@ XU3_7   tp tn g3 gb3 vss capbank_unit
 * ---------------------------------------------------------------- pad capacitor
 * Differential, trimmed so that ccode 0 lands above 1.95 GHz at slow_cold.
 XCpad  tp   tn   cap_cmim w=27.3u l=27.3u
-
-* ---------------------------------------------------------------- wire loads
-XWtp   tp   vss  cparasitic c=40f
-XWtn   tn   vss  cparasitic c=40f
 .ends capbank
 
 * ---------------------------------------------------------------- unit cell
@@ -62,6 +58,4 @@ XCb    b    tn   cap_cmim w=14.2u l=14.2u
 XMs    a     g     b     vss  sg13_lv_nmos w=24u l=0.13u ng=8 ad=6.96p as=6.96p pd=52.6u ps=52.6u   ; Q near 35 at 1.95 GHz for the cell
 XRa    a    gb   vss rhigh w=0.5u l=34u    ; 100 kohm, far above the MIM's reactance
 XRb    b    gb   vss rhigh w=0.5u l=34u
-XWa    a    vss  cparasitic c=3f
-XWb    b    vss  cparasitic c=3f
 .ends capbank_unit

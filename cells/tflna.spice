@@ -6,10 +6,12 @@
 .subckt tflna inp inn outp outn c0 c1 c2 c3 q0 q1 q2 q3 test iref fdiv vdd vddd vss
 
 * ---------------------------------------------------------------- tank
+* The drawn core carries no wire loads of its own, because LVS refuses
+* them, so the bank's 40 fF a side is estimated here with the routing's 30 fF.
 XL1    vdd  tp   coil
 XL2    vdd  tn   coil
-XWtp   tp   vss  cparasitic c=30f
-XWtn   tn   vss  cparasitic c=30f
+XWtp   tp   vss  cparasitic c=70f
+XWtn   tn   vss  cparasitic c=70f
 
 * ---------------------------------------------------------------- signal path
 Xbias  iref vref_in vref_out gdac vdd vss                   bias

@@ -4,7 +4,8 @@
 """Write the table of worst figures over the corners into README.md.
 
 Reads the rows of the locked limits and of the configuration, and the
-spec/values.csv that `signoff run signoff/tflna.toml` leaves in build/.
+spec/values.csv that `signoff run` leaves in build/ for signoff/tflna.toml
+and signoff/core.toml.
 """
 
 import argparse
@@ -26,12 +27,13 @@ def rows(*paths):
     return found
 
 
-def values(path):
+def values(*paths):
     found = {}
-    with open(path, newline="") as file:
-        for record in csv.DictReader(file):
-            found.setdefault(record["row"], []).append(
-                (float(record["value"]), record["where"], record["netlist"]))
+    for path in paths:
+        with open(path, newline="") as file:
+            for record in csv.DictReader(file):
+                found.setdefault(record["row"], []).append(
+                    (float(record["value"]), record["where"], record["netlist"]))
     return found
 
 
@@ -58,7 +60,8 @@ def limit_text(row):
 
 
 def table(specs, measured, stamp):
-    lines = [f"The figures below were made by `signoff run signoff/tflna.toml` "
+    lines = [f"The figures below were made by `signoff run` on signoff/tflna.toml "
+             f"and signoff/core.toml "
              f"({stamp}). Each is the worst over the corners, codes and "
              "mismatch samples that its row covers, with where it fell and "
              "whether it comes from the schematic or the extracted core.", "",
@@ -83,8 +86,9 @@ def table(specs, measured, stamp):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--limits", default="signoff/tflna.limits.toml")
-    parser.add_argument("--config", default="signoff/tflna.toml")
-    parser.add_argument("--values", default="build/signoff/tflna/spec/values.csv")
+    parser.add_argument("--config", nargs="+", default=["signoff/tflna.toml", "signoff/core.toml"])
+    parser.add_argument("--values", nargs="+", default=["build/signoff/tflna/spec/values.csv",
+                                                        "build/signoff/core/spec/values.csv"])
     parser.add_argument("--commit", help="commit the run was made on (default: HEAD)")
     parser.add_argument("--readme", default="README.md")
     args = parser.parse_args(argv)
@@ -107,8 +111,8 @@ def main(argv=None):
         return 1
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
-    specs = rows(args.limits, args.config)
-    measured = values(args.values)
+    specs = rows(args.limits, *args.config)
+    measured = values(*args.values)
     readme.write_text(f"{head}{BEGIN}\n{table(specs, measured, stamp)}\n{END}{tail}")
     return 0
 
