@@ -148,9 +148,14 @@ reviewed independently yet.
      - Capacitance-only extraction leaves out the bank's wiring resistance,
        about 1.5 dB of gain at ccode 8.
      - major
-     - Not built yet. The extracted core must carry series resistance on the
-       tank and bank nets, or resistors computed from the drawn wires.
-     - pending until the core is drawn
+     - The core is drawn and extracted with resistance (``parasitics =
+       "rc"``) in signoff/core.toml. The bank alone keeps a Q of 24.3 at
+       1.95 GHz and ccode 15 at tt, against 29.7 on the schematic, and a
+       trial gain run on the extracted core gave 13.92 dB at tt against
+       14.28 dB (note on the core layout). The whole tflna run still
+       simulates the schematic core, because the extracted one runs too
+       slowly for CI.
+     - bank_q row in signoff/core.toml; core_extracted in the pending list
    * - D1
      - Test-mode bursts held for the planned pair, and one fixed test current
        overdrove ccode 0 by about 80 %.
