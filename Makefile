@@ -61,7 +61,7 @@ mismatch:
 
 # ---------------------------------------------------------------- tests and sign-off
 test: sizing
-	$(PYTHON) -m pytest -q -p no:cacheprovider tests sizing crossings
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests sizing
 
 signoff:
 	signoff run signoff/core.toml

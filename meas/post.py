@@ -97,6 +97,14 @@ def stab(args):
     return {"mu_min": min(mu), "sdd11_max_db": max(sdd11)}
 
 
+def mu(args):
+    mixed = sweep(args.dir)
+    least, frequency = stability.mu_min(mixed.f, mixed.sdd, *STAB_RANGE)
+    return {"mu_min":       least,
+            "mu_ghz":       frequency / 1e9,
+            "sdd11_max_db": float(db(mixed.sdd11).max())}
+
+
 def mm(args):
     mixed = sweep(args.dir)
     top = peak.find(mixed.f, db(mixed.sdd21))
@@ -246,7 +254,7 @@ def waves(path, vectors):
     return t, dict(zip(vectors, values.T))
 
 
-KINDS = {"gain": gain, "tune": tune, "stab": stab, "mm": mm, "qmax": qmax,
+KINDS = {"gain": gain, "tune": tune, "stab": stab, "mu": mu, "mm": mm, "qmax": qmax,
          "osc": osc, "ring": ring, "recover": recover, "power": power,
          "chain": chain}
 

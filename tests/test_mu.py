@@ -1,5 +1,5 @@
 # ============================================================================
-# test_mu.py  least mu of a written sweep
+# test_mu.py  least mu of one written sweep
 # ============================================================================
 
 import sys
@@ -8,13 +8,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "tests"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import synth                                    # noqa: E402
-from crossings import mu                        # noqa: E402
-from meas.wrdata import MeasError               # noqa: E402
+from meas import post                           # noqa: E402
+
+
+def run(directory):
+    return post.mu(post.parser().parse_args(["mu", "--dir", str(directory)]))
 
 
 def test_unilateral_mu_is_one_over_sdd22(tmp_path):
@@ -24,7 +25,7 @@ def test_unilateral_mu_is_one_over_sdd22(tmp_path):
     sdd22[17] = 0.8
     synth.write_sweep(tmp_path, f, synth.single_ended(
         synth.mixed(f, 2.0, sdd22=sdd22, sdd12=0.0)))
-    values = mu.figures(tmp_path)
+    values = run(tmp_path)
     assert values["mu_min"] == pytest.approx(1.25)
     assert values["mu_ghz"] == pytest.approx(f[17] / 1e9)
     assert values["sdd11_max_db"] == pytest.approx(-20.0)
@@ -33,9 +34,8 @@ def test_unilateral_mu_is_one_over_sdd22(tmp_path):
 def test_short_sweep_fails(tmp_path):
     f = np.geomspace(1e9, 10e9, 21)
     synth.write_sweep(tmp_path, f, synth.single_ended(synth.mixed(f, 2.0)))
-    with pytest.raises(MeasError):
-        mu.figures(tmp_path)
+    assert post.main(["mu", "--dir", str(tmp_path)]) == 1
 
 
 def test_missing_file_fails(tmp_path):
-    assert mu.main(["--dir", str(tmp_path)]) == 1
+    assert post.main(["mu", "--dir", str(tmp_path)]) == 1
