@@ -59,7 +59,7 @@ def limit_text(row):
     return f"at most {row['max']} {unit}"
 
 
-def table(specs, measured, stamp):
+def table(specs, locked, measured, stamp):
     lines = [f"The figures below were made by `signoff run` on signoff/tflna.toml "
              f"and signoff/core.toml "
              f"({stamp}). Each is the worst over the corners, codes and "
@@ -71,13 +71,14 @@ def table(specs, measured, stamp):
         bench = row["figure"].split(".")[0]
         unit = row.get("unit", "")
         limit = limit_text(row)
-        kind = "stretch" if row.get("stretch") else "binding"
+        kind = "stretch" if row.get("stretch") else "binding" if row["name"] in locked else "own"
         if row["name"] not in measured:
             lines.append(f"| {row['name']} ({kind}) | not run | {limit} | not built yet | {bench} |")
             continue
         value, where, netlist = worst(row, measured[row["name"]])
         met = margin(row, value) >= 0
         status = "met" if met else "missed"
+        netlist = "extracted" if netlist == "layout" else netlist
         lines.append(f"| {row['name']} ({kind}) | {value:.4g} {unit} ({where}, {netlist}) "
                      f"| {limit} | {status} | {bench} |")
     return "\n".join(lines)
@@ -113,7 +114,8 @@ def main(argv=None):
     _, tail = rest.split(END, 1)
     specs = rows(args.limits, *args.config)
     measured = values(*args.values)
-    readme.write_text(f"{head}{BEGIN}\n{table(specs, measured, stamp)}\n{END}{tail}")
+    locked = {row["name"] for row in rows(args.limits)}
+    readme.write_text(f"{head}{BEGIN}\n{table(specs, locked, measured, stamp)}\n{END}{tail}")
     return 0
 
 

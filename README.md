@@ -27,22 +27,22 @@ over -40 to 85 C.
 ## Results
 
 <!-- results begin -->
-The figures below were made by `make main` (2026-12-20, commit 4cffd5f): one `signoff sim signoff/tflna.toml BENCH --corner tt` a bench, on the schematic with estimated wire loads. Corners and mismatch are judged by `signoff run` in CI.
+The figures below were made by `signoff run` on signoff/tflna.toml and signoff/core.toml (2026-12-21, commit 2d1be83). Each is the worst over the corners, codes and mismatch samples that its row covers, with where it fell and whether it comes from the schematic or the extracted core.
 
-| Row | Figure at tt | Limit | Status | Bench |
+| Row | Worst figure | Limit | Status | Bench |
 |---|---|---|---|---|
-| gain (binding) | 14.97 dB (tt, schematic) | at least 10 dB | met | gain |
-| tune_low (binding) | 1.346 GHz (tt, schematic) | at most 1.45 GHz | met | tune |
-| tune_high (binding) | 2.143 GHz (tt, schematic) | at least 1.95 GHz | met | tune |
+| gain (binding) | 11.73 dB (slow_cold, schematic) | at least 10 dB | met | gain |
+| tune_low (binding) | 1.417 GHz (fast_hot, schematic) | at most 1.45 GHz | met | tune |
+| tune_high (binding) | 2.051 GHz (slow_cold, schematic) | at least 1.95 GHz | met | tune |
 | tune_cover (binding) | 100 % (tt, schematic) | at least 100 % | met | tune |
-| stability (binding) | 8.453  (tt, schematic) | at least 1  | met | stab |
-| noise (binding) | 5.708 dB (tt, schematic) | at most 7 dB | met | noise |
-| balance (binding) | 32.83 dB (tt sample 28, schematic) | at least 25 dB | met | mm |
-| settle (binding) | 54.73 ns (tt ccode=15, schematic) | at most 200 ns | met | osc |
-| power (binding) | 10.81 mW (tt, schematic) | at most 16 mW | met | power |
-| function_tt (binding) | 14.97 dB (tt, schematic) | at least 10 dB | met | chain |
-| function (binding) | 14.97 dB (tt, schematic) | at least 10 dB | met | chain |
-| ringdown (binding) | 55.39 dB (tt ccode=15, schematic) | at least 20 dB | met | ring |
+| stability (binding) | 7.7  (slow_cold, schematic) | at least 1  | met | stab |
+| noise (binding) | 6.744 dB (fast_hot, schematic) | at most 7 dB | met | noise |
+| balance (binding) | 34.25 dB (slow_cold sample 29, schematic) | at least 25 dB | met | mm |
+| settle (binding) | 101.9 ns (slow_cold ccode=15, schematic) | at most 200 ns | met | osc |
+| power (binding) | 14 mW (tt, schematic) | at most 16 mW | met | power |
+| function_tt (binding) | 14.27 dB (tt, schematic) | at least 10 dB | met | chain |
+| function (binding) | 11.73 dB (slow_cold, schematic) | at least 10 dB | met | chain |
+| ringdown (binding) | 80.54 dB (fast_hot ccode=0, schematic) | at least 20 dB | met | ring |
 | model_match (binding) | not run | at most 0.5 dB | not built yet | model |
 | logic_bench (binding) | not run | at most 0  | not built yet | logic |
 | logic_code (binding) | not run | at most 1 LSB | not built yet | logic |
@@ -51,11 +51,21 @@ The figures below were made by `make main` (2026-12-20, commit 4cffd5f): one `si
 | flow_setup (binding) | not run | at least 0 ns | not built yet | flow |
 | flow_hold (binding) | not run | at least 0 ns | not built yet | flow |
 | iip3 (stretch) | not run | at least -15 dBm | not built yet | model |
-| loaded_q (stretch) | 9.216  (tt, schematic) | at least 18  | missed | qmax |
+| loaded_q (stretch) | 8.257  (slow_cold, schematic) | at least 18  | missed | qmax |
+| readout_divide (own) | 16  (tt, schematic) | 15.9 to 16.1  | met | readout |
+| settle_50ohm (own) | 91.73 ns (slow_cold ccode=15, schematic) | at most 200 ns | met | osc50 |
+| test_stress (own) | 1.512 V (fast_hot ccode=15, schematic) | at most 1.6 V | met | osc |
+| test_swing (own) | 237.6 mV (fast_hot ccode=15, schematic) | 120 to 250 mV | met | osc |
+| dac_headroom_test (own) | 0.1158 V (slow_cold ccode=8, schematic) | at least 0.1 V | met | osc |
+| dac_headroom_normal (own) | 0.1226 V (slow_cold, schematic) | at least 0.1 V | met | power |
+| recover (own) | 11.94 ns (slow_cold, schematic) | at most 100 ns | met | recover |
+| bank_q (own) | 19.43  (slow_cold, extracted) | at least 18.5  | met | core_bank |
 <!-- results end -->
 
-The curves below come from the same runs: Sdd21 and Sdd11 over the 16
-capacitor codes, and the loaded Q and peak gain over the 16 Q codes.
+The curves below were made by `signoff sim signoff/tflna.toml tune --corner
+tt` and `... qsweep --corner tt` and `scripts/plots.py` on the cells of
+commit 2d1be83 (schematic): Sdd21 and Sdd11 over the 16 capacitor codes, and
+the loaded Q and peak gain over the 16 Q codes at ccode 8.
 
 ![Sdd21 and Sdd11 over ccode](doc/tflna_sdd21_codes.png)
 ![Q sweep](doc/tflna_q_sweep.png)
