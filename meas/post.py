@@ -89,16 +89,16 @@ def tune(args):
 
 
 def stab(args):
-    mu = []
-    sdd11 = []
-    for mixed in sweeps(args.dir).values():
-        mu.append(stability.mu_min(mixed.f, mixed.sdd, *STAB_RANGE)[0])
-        sdd11.append(db(mixed.sdd11).max())
-    return {"mu_min": min(mu), "sdd11_max_db": max(sdd11)}
+    found = [mu_figures(mixed) for mixed in sweeps(args.dir).values()]
+    return {"mu_min":       min(each["mu_min"] for each in found),
+            "sdd11_max_db": max(each["sdd11_max_db"] for each in found)}
 
 
 def mu(args):
-    mixed = sweep(args.dir)
+    return mu_figures(sweep(args.dir))
+
+
+def mu_figures(mixed):
     least, frequency = stability.mu_min(mixed.f, mixed.sdd, *STAB_RANGE)
     return {"mu_min":       least,
             "mu_ghz":       frequency / 1e9,
