@@ -3,15 +3,16 @@
 * ============================================================================
 * The coils are lumped models outside the core and never drawn.
 
-.subckt tflna inp inn outp outn c0 c1 c2 c3 q0 q1 q2 q3 test iref fdiv vdd vddd vss
+.subckt tflna inp inn outp outn c0 c1 c2 c3 q0 q1 q2 q3 test iref fdiv vdd vddd vss core_wire=40f
 
 * ---------------------------------------------------------------- tank
-* The drawn core carries no wire loads of its own, because LVS refuses
-* them, so the bank's 40 fF a side is estimated here with the routing's 30 fF.
+* core_wire is the bank's wiring, estimated while the core is simulated as a
+* schematic. A deck that takes the extracted core sets it to zero, and only
+* the 30 fF of routing outside the core stays.
 XL1    vdd  tp   coil
 XL2    vdd  tn   coil
-XWtp   tp   vss  cparasitic c=70f
-XWtn   tn   vss  cparasitic c=70f
+XWtp   tp   vss  cparasitic c={30f + core_wire}
+XWtn   tn   vss  cparasitic c={30f + core_wire}
 
 * ---------------------------------------------------------------- signal path
 Xbias  iref vref_in vref_out gdac vdd vss                   bias
