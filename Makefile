@@ -4,7 +4,7 @@
 
 PYTHON  ?= python3
 CONFIG  := signoff/tflna.toml
-BENCHES := gain tune stab noise mm qmax power chain osc osc50 ring recover qsweep
+BENCHES := gain tune stab noise mm qmax power chain osc osc50 ring recover qsweep nfsweep
 
 .PHONY: setup tables sizing main results test check signoff clean
 
@@ -30,10 +30,43 @@ tt-%:
 main: $(addprefix tt-,$(BENCHES))
 	$(PYTHON) scripts/plots.py
 
-# The table needs the whole sign-off run of the corners, so it comes after
+# The tables need the whole sign-off run of the corners, so they come after
 # make check.
 results:
 	$(PYTHON) scripts/results.py
+
+# ---------------------------------------------------------------- datasheet curves
+TT_SIM := signoff sim $(CONFIG)
+
+.PHONY: plots
+plots:
+	$(TT_SIM) tune --corner tt
+	$(TT_SIM) qsweep --corner tt
+	$(TT_SIM) nfsweep --corner tt
+	$(TT_SIM) osc --corner tt --at ccode=8
+	$(TT_SIM) ring --corner tt --at ccode=0
+	$(PYTHON) scripts/plots.py
+
+# ---------------------------------------------------------------- counter
+# readout-cosim runs the whole test-mode readout once at tt, transistors with
+# fcount in Icarus. A full 128-cycle window is about 7.8 us of transient,
+# hours on one core. readout-cosim-short proves the deck with a 100 MHz
+# refclk and a 16-cycle window.
+COSIM_WINDOW ?= 128
+COSIM_TREF   ?= 50n
+COSIM_OUT    ?= build/cosim/window_$(COSIM_WINDOW)
+
+.PHONY: flow readout-cosim readout-cosim-short
+flow:
+	$(PYTHON) flow/run.py
+
+readout-cosim:
+	mkdir -p build/cosim
+	iverilog -g2012 -Pfcount_cosim.WINDOW=$(COSIM_WINDOW) -o build/cosim/fcount_cosim.vvp verif/fcount_cosim.sv rtl/fcount.sv
+	signoff sim verif/cosim.toml readout_cosim -j 1 --corner tt --at window=$(COSIM_WINDOW) --at tref=$(COSIM_TREF) --out $(COSIM_OUT) > $(COSIM_OUT).txt; status=$$?; cat $(COSIM_OUT).txt; exit $$status
+
+readout-cosim-short:
+	$(MAKE) readout-cosim COSIM_WINDOW=16 COSIM_TREF=10n
 
 # ---------------------------------------------------------------- crossings outside CI
 # Both targets record runs that CI cannot afford. A missed row is a result
@@ -63,8 +96,16 @@ mismatch:
 test: sizing
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests sizing
 
+# The core's run is mostly DRC, LVS and extraction on one thread each, so it
+# goes beside the long transient benches of the whole circuit.
+.PHONY: signoff-core signoff-tflna
 signoff:
+	$(MAKE) -j2 --output-sync=target signoff-core signoff-tflna
+
+signoff-core:
 	signoff run signoff/core.toml
+
+signoff-tflna:
 	signoff run $(CONFIG)
 
 check: test layout signoff

@@ -140,6 +140,10 @@ def osc(args):
     if args.f0_file:
         f0 = read_frequency(args.dir / args.f0_file)
         figures["test_offset_pct"] = 100 * (DIVIDE / period - f0) / f0
+        if args.correction:
+            figures["readout_error_pct"] = 100 * abs(args.correction * DIVIDE / period - f0) / f0
+    elif args.correction:
+        raise MeasError("--correction needs --f0-file")
     return figures
 
 
@@ -279,6 +283,8 @@ def parser():
                                     help="test pin falling edge time in ns")
     options["osc"].add_argument("--f0-file",
                                 help="file in --dir whose first word is the normal-mode f0 in Hz")
+    options["osc"].add_argument("--correction", type=float,
+                                help="factor from the test frequency to f0, as the host applies it")
     options["osc"].add_argument("--vddd", type=float, required=True,
                                 help="digital supply in V, fdiv threshold at half")
     for name in ("chain", "recover"):

@@ -1,10 +1,11 @@
 # ============================================================================
-# plots.py  datasheet curves from the tune and qsweep runs
+# plots.py  datasheet curves from fresh runs at tt
 # ============================================================================
-"""Draw Sdd21 and Sdd11 over the capacitor codes and the Q sweep.
+"""Draw the datasheet curves from the runs that `make plots` leaves in build/.
 
-Reads the AC files that `signoff sim signoff/tflna.toml tune --corner tt`
-and `... qsweep --corner tt` leave in build/, and writes two PNG files.
+Sdd21 and Sdd11 over the capacitor codes, the Q sweep, the noise figure
+over frequency, a test-mode start and ringdown, and the counter's code over
+the capacitor codes.
 """
 
 import argparse
@@ -18,6 +19,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from meas import peak, sparams  # noqa: E402
 from meas.sparams import db  # noqa: E402
+from meas.wrdata import read  # noqa: E402
 
 CODES = range(16)
 
@@ -64,6 +66,40 @@ def q_plot(folder, path):
     plt.close(figure)
 
 
+def noise_plot(folder, path):
+    f, values = read(folder / "nf_sweep.dat", "frequency", ["nf_db"])
+    figure, axes = plt.subplots(figsize=(6, 3.2))
+    axes.plot(f / 1e9, values[:, 0], color="C0")
+    axes.axhline(7, color="grey", ls="--", lw=0.8)
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel("noise figure (dB)")
+    axes.set_title("ccode 8, Q code 8, 100 ohm source at 290 K, tt")
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=72)
+    plt.close(figure)
+
+
+def test_mode_plot(start_folder, ring_folder, release_ns, path):
+    nodes = ["v(xdut.tp)", "v(xdut.tn)"]
+    figure, (start, ring) = plt.subplots(2, 1, figsize=(6, 5))
+    t, values = read(start_folder / "osc.dat", "time",
+                     ["v(fdiv)"] + nodes + ["v(outp)", "v(outn)"])
+    start.plot(t * 1e9, 1e3 * (values[:, 1] - values[:, 2]), color="C0", lw=0.3)
+    start.set_title("test rises at 2 ns, ccode 8, RF input open, tt")
+    t, values = read(ring_folder / "ring.dat", "time", nodes)
+    ring.plot(t * 1e9, 1e3 * (values[:, 0] - values[:, 1]), color="C1", lw=0.3)
+    ring.axvline(release_ns, color="grey", ls="--", lw=0.8)
+    ring.set_title(f"test falls at {release_ns:g} ns, ccode 0, Q code 15, tt")
+    for axes in (start, ring):
+        axes.set_ylabel("tp - tn (mV)")
+        axes.grid(alpha=0.3)
+    ring.set_xlabel("time (ns)")
+    figure.tight_layout()
+    figure.savefig(path, dpi=72)
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--build", type=Path, default=Path("build/signoff"))
@@ -71,6 +107,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     codes_plot(args.build / "tflna.sim.tune/spec/tune/tt", args.out / "tflna_sdd21_codes.png")
     q_plot(args.build / "tflna.sim.qsweep/spec/qsweep/tt", args.out / "tflna_q_sweep.png")
+    noise_plot(args.build / "tflna.sim.nfsweep/spec/nfsweep/tt", args.out / "tflna_noise.png")
+    test_mode_plot(args.build / "tflna.sim.osc/spec/osc/tt_ccode_8",
+                   args.build / "tflna.sim.ring/spec/ring/tt_ccode_0", 252,
+                   args.out / "tflna_test_mode.png")
     return 0
 
 

@@ -1,7 +1,10 @@
 # ============================================================================
-# results.py  results table of the typical runs into README
+# results.py  results tables into README and the datasheet
 # ============================================================================
-"""Write the table of worst figures over the corners into README.md.
+"""Write the results tables into README.md and doc/datasheet.rst.
+
+README gets each row's worst figure over the corners, the datasheet the
+worst at each corner.
 
 Reads the rows of the locked limits and of the configuration, and the
 spec/values.csv that `signoff run` leaves in build/ for signoff/tflna.toml
@@ -16,8 +19,11 @@ import sys
 import tomllib
 from pathlib import Path
 
-BEGIN = "<!-- results begin -->"
-END   = "<!-- results end -->"
+BEGIN       = "<!-- results begin -->"
+END         = "<!-- results end -->"
+SHEET_BEGIN = ".. results begin"
+SHEET_END   = ".. results end"
+CORNERS     = ["tt", "slow_cold", "fast_hot"]
 
 
 def rows(*paths):
@@ -84,6 +90,60 @@ def table(specs, locked, measured, stamp):
     return "\n".join(lines)
 
 
+def source(row, netlist):
+    if row["figure"].startswith("model."):
+        return "model against schematic"
+    if row["figure"].startswith("logic."):
+        return "RTL"
+    if row["figure"].startswith("flow."):
+        return "routed counter"
+    return "extracted" if netlist == "layout" else netlist
+
+
+def sheet_table(specs, measured, stamp):
+    lines = [f"The figures below come from ``signoff run`` on signoff/tflna.toml and "
+             f"signoff/core.toml ({stamp}). Each cell holds the worst figure at that "
+             "corner over the codes and mismatch samples that its row covers. The "
+             "last column says whether it comes from the schematic, the extracted "
+             "core, the model or the RTL.", "",
+             ".. list-table::", "   :header-rows: 1", "",
+             "   * - Row", "     - Limit"] + [f"     - {corner}" for corner in CORNERS] + \
+            ["     - Source", "     - Status"]
+    for row in specs:
+        limit = limit_text(row)
+        unit = row.get("unit", "")
+        found = measured.get(row["name"], [])
+        cells, netlists = [], set()
+        for corner in CORNERS:
+            here = [item for item in found if item[1].split()[0] == corner]
+            if not here:
+                cells.append("not run")
+                continue
+            value, where, netlist = worst(row, here)
+            netlists.add(source(row, netlist))
+            detail = where.split(maxsplit=1)[1] if " " in where else ""
+            cells.append(f"{value:.4g} {unit}" + (f" ({detail})" if detail else ""))
+        if found:
+            status = "met" if margin(row, worst(row, found)[0]) >= 0 else "missed"
+        else:
+            status = "not built yet"
+        if row.get("stretch"):
+            status += ", stretch"
+        lines += [f"   * - {row['name']}", f"     - {limit.strip()}"] + \
+                 [f"     - {cell.strip()}" for cell in cells] + \
+                 [f"     - {', '.join(sorted(netlists)) or '-'}", f"     - {status}"]
+    return "\n".join(lines)
+
+
+def replace_between(path, begin, end, body):
+    text = path.read_text()
+    if begin not in text or end not in text:
+        raise SystemExit(f"{path}: no results markers")
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    path.write_text(f"{head}{begin}\n\n{body}\n\n{end}{tail}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--limits", default="signoff/tflna.limits.toml")
@@ -92,6 +152,7 @@ def main(argv=None):
                                                         "build/signoff/core/spec/values.csv"])
     parser.add_argument("--commit", help="commit the run was made on (default: HEAD)")
     parser.add_argument("--readme", default="README.md")
+    parser.add_argument("--datasheet", default="doc/datasheet.rst")
     args = parser.parse_args(argv)
 
     commit = args.commit or subprocess.run(["git", "rev-parse", "--short", "HEAD"],
@@ -116,6 +177,8 @@ def main(argv=None):
     measured = values(*args.values)
     locked = {row["name"] for row in rows(args.limits)}
     readme.write_text(f"{head}{BEGIN}\n{table(specs, locked, measured, stamp)}\n{END}{tail}")
+    replace_between(Path(args.datasheet), SHEET_BEGIN, SHEET_END,
+                    sheet_table(specs, measured, stamp))
     return 0
 
 

@@ -210,6 +210,21 @@ def test_osc(tmp_path):
     assert code == 1 and "no frequency" in error
 
 
+def test_osc_correction(tmp_path):
+    osc_record(tmp_path)
+    # corrected test frequency against f0, on either side
+    for f0, factor in ((1.7e9, 1.01), (1.7e9, 0.99), (1.75e9, 1.02)):
+        (tmp_path / "f0.txt").write_text(f"{f0:.6e}\n")
+        code, figures, error = post("osc", "--dir", tmp_path, "--edge-ns", 70, "--vddd", 1.2,
+                                    "--f0-file", "f0.txt", "--correction", factor)
+        assert code == 0, error
+        assert figures["readout_error_pct"] == pytest.approx(
+            100 * abs(factor * 16 / 9.4e-9 - f0) / f0, abs=1e-3)
+    code, _, error = post("osc", "--dir", tmp_path, "--edge-ns", 70, "--vddd", 1.2,
+                          "--correction", 1.01)
+    assert code == 1 and "--f0-file" in error
+
+
 @pytest.mark.parametrize("collector, switch, dip, stress", [
     (("v(xdut.tn)", 1.7), ((0, 0), 1.55), ("dfix", 0.12), 1.7),
     (("v(outp)", 1.52), ((3, 7), 1.65), ("dq2", 0.03), 1.65)],

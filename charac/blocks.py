@@ -1,0 +1,349 @@
+# ============================================================================
+# blocks.py  block decks and their admittances at one corner
+# ============================================================================
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from charac import netlist, spice, tones
+from charac.spice import SimError
+
+SWEEP      = (1.0e9, 2.6e9, 321)    # start, stop, points
+CODES      = list(range(16))
+PAIR_QCODES = [0, 4, 12, 15]        # more pair currents at ccode 8
+INPUT_AMPS  = [0.010, 0.020, 0.040] # per side at the pad, V
+OUTPUT_AMPS = [0.010, 0.020, 0.040] # per side at the tank, V
+PAIR_AMPS   = [0.020, 0.080, 0.160] # per side at the tank, V
+TEST_AMPS   = [0.080, 0.160, 0.240]
+CYCLES_SETTLE = 24
+CYCLES_WINDOW = 8
+STEPS_PER_CYCLE = 64
+
+# The stages compress by 1 to 3 % over their sine amplitudes, which the
+# default tolerance would blur.
+STAGE_OPTIONS = ".options reltol=1e-5\n"
+
+# Instances of the pair and its limiter whose collector currents are read,
+# one per side. Every instance of a side carries the same current.
+PAIR_DEVICES  = ("xqp1", "xqp2", "xqp3", "xqp4")
+LIMIT_DEVICES = ("xqlp1", "xqlp2")
+
+BLOCKS = {
+    "bank":   ({"cparasitic"}, {"capbank"}),
+    "pair":   ({"bias"}, {"qpair", "qdac"}),
+    "input":  ({"bias", "lna_in"}, set()),
+    "output": ({"bias", "lna_out", "cml2cmos", "div16"}, set()),
+}
+NODESETS = {
+    "bias":    ["v(xpart.vref_in)=0.8", "v(xpart.vref_out)=0.8"],
+    "qpair":   ["v(xpart.xcore.vbq)=0.8"],
+    "lna_out": ["v(outp)=1.07", "v(outn)=1.07"],
+}
+
+
+# ---------------------------------------------------------------- fixture
+def fixture(corner, block, params):
+    top = netlist.subckts(spice.TOP.read_text())["tflna"]
+    core = netlist.subckts(spice.CORE.read_text())["core"]
+    keep_top, keep_core = BLOCKS[block]
+    ports, text = netlist.variant(top, core, block, keep_top, keep_core)
+    nodes = ["0" if port == "vss" else port for port in ports]
+    nodesets = [entry for model in keep_top | keep_core
+                for entry in NODESETS.get(model, [])]
+    settings = " ".join(f"{key}={value}" for key, value in params.items())
+    lines = [corner.preamble(f"tflna model: {block} block"),
+             text,
+             f".param {settings}",
+             "Vdd    vdd   0     {vdd}",
+             "Vddd   vddd  0     {vdd}",
+             "Bref   iref  0     I = iref27*(temper+273.15)/300.15",
+             "Rref   iref  0     10meg",
+             "Vtest  test  0     {vdd*test}"]
+    for bit in range(4):
+        lines.append(f"Vc{bit} c{bit} 0 {{vdd*(floor(ccode/{2 ** bit})"
+                     f"-2*floor(ccode/{2 ** (bit + 1)}))}}")
+        lines.append(f"Vq{bit} q{bit} 0 {{vdd*(floor(qcode/{2 ** bit})"
+                     f"-2*floor(qcode/{2 ** (bit + 1)}))}}")
+    lines.append(f"Xpart {' '.join(nodes)} {block}")
+    if nodesets:
+        lines.append(".nodeset " + " ".join(nodesets))
+    lines.append(".options itl1=500")
+    return "\n".join(lines) + "\n"
+
+
+def control(body):
+    return "\n".join([".control", "set wr_singlescale", "set wr_vecnames",
+                      *body, ".endc", ".end"])
+
+
+def ac_line():
+    start, stop, points = SWEEP
+    return f"ac lin {points} {start:.6g} {stop:.6g}"
+
+
+TANK_DRIVE = ["Vtp    tp    0     dc {vdd} ac 0.5",
+              "Vtn    tn    0     dc {vdd} ac -0.5"]
+TANK_SINE  = ["Vtp    tp    0     dc {vdd} sin({vdd} {amp} {freq})",
+              "Vtn    tn    0     dc {vdd} sin({vdd} {-amp} {freq})"]
+
+
+# ---------------------------------------------------------------- small signal
+def bank_deck(corner):
+    body = []
+    for code in CODES:
+        body += [f"alterparam ccode={code}", "reset", ac_line(),
+                 f"wrdata bank_c{code}.dat i(vtp) i(vtn)"]
+    return fixture(corner, "bank", {"ccode": 0, "qcode": 8, "test": 0}) + \
+        "\n".join(TANK_DRIVE) + "\n" + control(body)
+
+
+def pair_points(test):
+    if test:
+        return [(8, code) for code in CODES]
+    return [(8, code) for code in CODES] + [(q, 8) for q in PAIR_QCODES]
+
+
+def pair_deck(corner, test):
+    probes = [f"@q.xpart.xcore.xpair.{device}.qnpn13g2[ic]"
+              for device in PAIR_DEVICES + LIMIT_DEVICES]
+    body = []
+    for qcode, ccode in pair_points(test):
+        body += [f"alterparam qcode={qcode}", f"alterparam ccode={ccode}",
+                 "reset", "op",
+                 f"echo pairdc {qcode} {ccode} "
+                 + " ".join(f"$&{probe}" for probe in probes),
+                 ac_line(),
+                 f"wrdata pair_q{qcode}_c{ccode}.dat i(vtp) i(vtn)"]
+    return fixture(corner, "pair", {"ccode": 0, "qcode": 8, "test": int(test)}) + \
+        "\n".join(TANK_DRIVE) + "\n" + control(body)
+
+
+def input_deck(corner):
+    sources = ["Vip    inp   0     dc 0 ac 0",
+               "Vin    inn   0     dc 0 ac 0",
+               "Vtp    tp    0     dc {vdd} ac 0",
+               "Vtn    tn    0     dc {vdd} ac 0"]
+    body = []
+    for test in (0, 1):
+        body += [f"alterparam test={test}", "reset"]
+        for port, (plus, minus) in (("pad", ("vip", "vin")),
+                                    ("tank", ("vtp", "vtn"))):
+            body += [f"alter {plus} ac=0.5", f"alter {minus} ac=-0.5",
+                     ac_line(),
+                     f"wrdata input_t{test}_{port}.dat i(vip) i(vin) i(vtp) i(vtn)",
+                     f"alter {plus} ac=0", f"alter {minus} ac=0"]
+    return fixture(corner, "input", {"ccode": 8, "qcode": 8, "test": 0}) + \
+        "\n".join(sources) + "\n" + control(body)
+
+
+def output_deck(corner):
+    sources = ["Vtp    tp    0     dc {vdd} ac 0",
+               "Vtn    tn    0     dc {vdd} ac 0",
+               "Vop    xop   0     dc 0 ac 0",
+               "Von    xon   0     dc 0 ac 0",
+               "Cop    xop   outp  1u",
+               "Con    xon   outn  1u"]
+    body = []
+    for port, (plus, minus) in (("tank", ("vtp", "vtn")),
+                                ("out", ("vop", "von"))):
+        body += [f"alter {plus} ac=0.5", f"alter {minus} ac=-0.5", ac_line(),
+                 f"wrdata output_{port}.dat i(vtp) i(vtn) i(vop) i(von) "
+                 "v(xpart.xout.bp) v(xpart.xout.bn)",
+                 f"alter {plus} ac=0", f"alter {minus} ac=0"]
+    return fixture(corner, "output", {"ccode": 8, "qcode": 8, "test": 0}) + \
+        "\n".join(sources) + "\n" + control(body)
+
+
+# ---------------------------------------------------------------- large signal
+def sine_control(stem, amps, freq, probes, settings=()):
+    period = 1 / freq
+    stop = (CYCLES_SETTLE + CYCLES_WINDOW) * period
+    start = CYCLES_SETTLE * period
+    step = period / STEPS_PER_CYCLE
+    body = []
+    for k, amp in enumerate(amps):
+        body += [*settings, f"alterparam amp={amp}", "reset",
+                 f"tran {step:.6g} {stop:.6g} {start:.6g} {step:.6g}",
+                 "linearize " + " ".join(probes),
+                 f"wrdata {stem}_a{k}.dat " + " ".join(probes)]
+    return control(body)
+
+
+def input_sine_deck(corner, freq):
+    sources = ["Vip    inp   0     dc 0 sin(0 {amp} {freq})",
+               "Vin    inn   0     dc 0 sin(0 {-amp} {freq})",
+               "Vtp    tp    0     dc {vdd}",
+               "Vtn    tn    0     dc {vdd}"]
+    params = {"ccode": 8, "qcode": 8, "test": 0, "amp": INPUT_AMPS[0],
+              "freq": f"{freq:.6g}"}
+    return fixture(corner, "input", params) + STAGE_OPTIONS + \
+        "\n".join(sources) + "\n" + \
+        sine_control("input_sine", INPUT_AMPS, freq, ["i(vtp)", "i(vtn)"])
+
+
+def output_sine_deck(corner, freq):
+    sources = [*TANK_SINE,
+               "Vop    xop   0     dc 0",
+               "Von    xon   0     dc 0",
+               "Cop    xop   outp  1u",
+               "Con    xon   outn  1u"]
+    params = {"ccode": 8, "qcode": 8, "test": 0, "amp": OUTPUT_AMPS[0],
+              "freq": f"{freq:.6g}"}
+    return fixture(corner, "output", params) + STAGE_OPTIONS + \
+        "\n".join(sources) + "\n" + \
+        sine_control("output_sine", OUTPUT_AMPS, freq, ["i(vop)", "i(von)"])
+
+
+def pair_sine_deck(corner, freq, test, ccode, amps):
+    params = {"ccode": ccode, "qcode": 8, "test": int(test), "amp": amps[0],
+              "freq": f"{freq:.6g}"}
+    stem = f"pair_sine_t{int(test)}_c{ccode}"
+    return fixture(corner, "pair", params) + \
+        "\n".join(TANK_SINE) + "\n" + \
+        sine_control(stem, amps, freq, ["i(vtp)", "i(vtn)"])
+
+
+# ---------------------------------------------------------------- reduction
+def differential(data, plus, minus):
+    """Differential current into the block, (i_p - i_n) / 2, from the
+    branch currents of the two sources that hold its nodes."""
+    return -(data[plus] - data[minus]) / 2
+
+
+@dataclass
+class Blocks:
+    """Differential admittances against frequency (1 V differential drive)
+    and the figures of the large-signal runs."""
+    f: np.ndarray
+    bank: dict = field(default_factory=dict)        # ccode -> Y
+    pair: dict = field(default_factory=dict)        # (test, q, c) -> Y
+    pair_current: dict = field(default_factory=dict)   # (test, q, c) -> A a side
+    limit_current: dict = field(default_factory=dict)  # (test, q, c) -> A a side
+    input: dict = field(default_factory=dict)       # (test, "y11".."y22") -> Y
+    output: dict = field(default_factory=dict)      # "y11".."y22", "tap" -> Y
+    input_sine: list = field(default_factory=list)  # (amp, fundamental current)
+    output_sine: list = field(default_factory=list)
+    pair_sine: dict = field(default_factory=dict)   # (test, c) -> [(amp, Y)]
+    sine_freq: float = 0.0
+
+
+def read_bank(folder, blocks):
+    for code in CODES:
+        f, data = spice.read_table(folder / f"bank_c{code}.dat",
+                                   ["i(vtp)", "i(vtn)"], complex_values=True)
+        blocks.f = check_grid(blocks.f, f, folder)
+        blocks.bank[code] = differential(data, "i(vtp)", "i(vtn)")
+
+
+def read_pair(folder, log, test, blocks):
+    rows = spice.echoed(log, "pairdc")
+    points = pair_points(test)
+    if len(rows) != len(points):
+        raise SimError(f"{folder}: {len(rows)} operating points, "
+                       f"{len(points)} expected")
+    pairs = len(PAIR_DEVICES)
+    for (qcode, ccode), row in zip(points, rows):
+        if (row[0], row[1]) != (qcode, ccode):
+            raise SimError(f"{folder}: operating point out of order")
+        key = (int(test), qcode, ccode)
+        blocks.pair_current[key] = float(np.sum(row[2:2 + pairs]))
+        blocks.limit_current[key] = float(np.sum(row[2 + pairs:]))
+        f, data = spice.read_table(folder / f"pair_q{qcode}_c{ccode}.dat",
+                                   ["i(vtp)", "i(vtn)"], complex_values=True)
+        blocks.f = check_grid(blocks.f, f, folder)
+        blocks.pair[key] = differential(data, "i(vtp)", "i(vtn)")
+
+
+def read_input(folder, blocks):
+    columns = ["i(vip)", "i(vin)", "i(vtp)", "i(vtn)"]
+    for test in (0, 1):
+        f, pad = spice.read_table(folder / f"input_t{test}_pad.dat", columns,
+                                  complex_values=True)
+        _, tank = spice.read_table(folder / f"input_t{test}_tank.dat", columns,
+                                   complex_values=True)
+        blocks.f = check_grid(blocks.f, f, folder)
+        blocks.input[(test, "y11")] = differential(pad, "i(vip)", "i(vin)")
+        blocks.input[(test, "y21")] = differential(pad, "i(vtp)", "i(vtn)")
+        blocks.input[(test, "y12")] = differential(tank, "i(vip)", "i(vin)")
+        blocks.input[(test, "y22")] = differential(tank, "i(vtp)", "i(vtn)")
+
+
+def read_output(folder, blocks):
+    columns = ["i(vtp)", "i(vtn)", "i(vop)", "i(von)",
+               "v(xpart.xout.bp)", "v(xpart.xout.bn)"]
+    f, tank = spice.read_table(folder / "output_tank.dat", columns,
+                               complex_values=True)
+    _, out = spice.read_table(folder / "output_out.dat", columns,
+                              complex_values=True)
+    blocks.f = check_grid(blocks.f, f, folder)
+    blocks.output["y11"] = differential(tank, "i(vtp)", "i(vtn)")
+    blocks.output["y21"] = differential(tank, "i(vop)", "i(von)")
+    blocks.output["y12"] = differential(out, "i(vtp)", "i(vtn)")
+    blocks.output["y22"] = differential(out, "i(vop)", "i(von)")
+    blocks.output["tap"] = tank["v(xpart.xout.bp)"] - tank["v(xpart.xout.bn)"]
+
+
+def read_sine(folder, stem, amps, freq, plus, minus):
+    """Fundamental of the differential current at each drive amplitude."""
+    found = []
+    for k, amp in enumerate(amps):
+        t, data = spice.read_table(folder / f"{stem}_a{k}.dat", [plus, minus])
+        current = -(data[plus] - data[minus]) / 2
+        found.append((amp, tones.phasor(t, current, freq)))
+    return found
+
+
+def check_grid(reference, f, folder):
+    start, stop, points = SWEEP
+    if f.size != points or abs(f[0] - start) > 1 or abs(f[-1] - stop) > 1:
+        raise SimError(f"{folder}: sweep is not {points} points from "
+                       f"{start:.3g} to {stop:.3g} Hz")
+    if reference is not None and reference.size and not np.allclose(reference, f):
+        raise SimError(f"{folder}: frequencies differ between runs")
+    return f
+
+
+# ---------------------------------------------------------------- runs
+def small_signal(corner, folder, test_mode=False, pool=None):
+    decks = [("bank", bank_deck(corner)),
+             ("pair_normal", pair_deck(corner, False)),
+             ("input", input_deck(corner)),
+             ("output", output_deck(corner))]
+    if test_mode:
+        decks.append(("pair_test", pair_deck(corner, True)))
+    done = spice.run_all(folder, decks, pool)
+    blocks = Blocks(f=np.array([]))
+    read_bank(done["bank"], blocks)
+    read_pair(done["pair_normal"], (done["pair_normal"] / "pair_normal.log").read_text(),
+              False, blocks)
+    if test_mode:
+        read_pair(done["pair_test"], (done["pair_test"] / "pair_test.log").read_text(),
+                  True, blocks)
+    read_input(done["input"], blocks)
+    read_output(done["output"], blocks)
+    return blocks
+
+
+def large_signal(corner, folder, blocks, freq, test_codes=(), pool=None):
+    """Compression of both stages and of the pair at freq, and the pair with
+    its limiter in test mode at each of test_codes."""
+    decks = [("input_sine", input_sine_deck(corner, freq)),
+             ("output_sine", output_sine_deck(corner, freq)),
+             ("pair_sine_t0_c8", pair_sine_deck(corner, freq, False, 8, PAIR_AMPS))]
+    decks += [(f"pair_sine_t1_c{code}",
+               pair_sine_deck(corner, freq, True, code, TEST_AMPS))
+              for code in test_codes]
+    done = spice.run_all(folder, decks, pool)
+    blocks.sine_freq = freq
+    blocks.input_sine = read_sine(done["input_sine"], "input_sine", INPUT_AMPS,
+                                  freq, "i(vtp)", "i(vtn)")
+    blocks.output_sine = read_sine(done["output_sine"], "output_sine",
+                                   OUTPUT_AMPS, freq, "i(vop)", "i(von)")
+    blocks.pair_sine[(0, 8)] = read_sine(done["pair_sine_t0_c8"], "pair_sine_t0_c8",
+                                         PAIR_AMPS, freq, "i(vtp)", "i(vtn)")
+    for code in test_codes:
+        stem = f"pair_sine_t1_c{code}"
+        blocks.pair_sine[(1, code)] = read_sine(done[stem], stem, TEST_AMPS,
+                                                freq, "i(vtp)", "i(vtn)")
+    return blocks

@@ -1,0 +1,284 @@
+=====================================================
+tflna: tunable filtering LNA on IHP SG13G2, datasheet
+=====================================================
+
+1 Description
+=============
+
+tflna is a differential low-noise amplifier with a built-in band filter, hard
+IP for the front end of a multi-band receiver on IHP SG13G2. Its centre
+frequency f0 is set by a 4-bit capacitor code anywhere from 1.45 to 1.95 GHz,
+and it gives at least 10 dB of differential gain there. The filter is the
+amplifier's own LC tank, whose loss is partly cancelled by an npn13G2 pair
+cross-coupled through capacitors, with grounded emitters and biased through
+its bases. A 4-bit current DAC sets the pair's bias and so the loaded Q.
+
+In test mode one pin forces the tank into oscillation at a held swing. The
+oscillation is divided by 16 and counted against a 20 MHz reference, so a
+production tester reads f0 as a 10-bit code on one digital pin.
+
+The main features are listed below.
+
+* Differential gain of 10 dB or more at every corner, noise figure of 7 dB
+  or less, both at ccode 8 and the default Q code.
+* f0 from 1.42 to 2.05 GHz over the 16 capacitor codes at the worst corners.
+* Loaded Q set by a 4-bit code, stable (mu above 1 from 0.1 to 10 GHz) up to
+  Q code 15.
+* 100 ohm differential input and back-terminated 100 ohm differential output.
+* Test-mode readout of f0 in 2.5 MHz steps, settled within 200 ns of the test
+  pin's edge.
+* 1.08 to 1.32 V supply, -40 to 85 C, 14 mW at most.
+
+2 Block diagram
+===============
+
+The signal path and the test path are drawn below.
+
+::
+
+             vdd ---- coil ----+---------------+---- coil ---- vdd
+                               | tp         tn |
+   inp --||--+ lna_in          +-- capbank ----+          lna_out        outp
+   inn --||--+ CE pair, RC  ---+-- qpair ------+--||-- tap, CE pair ---- outn
+               feedback        |   (x-coupled) |            |
+                               +---- qdac -----+            +--||-- cml2cmos -- div16 -- fdiv
+   ccode[3:0] -> capbank, qdac     qcode[3:0], test -> qdac      iref -> bias      |
+                                                    refclk, rst_n, ccode -> fcount -> code, valid, tdo
+
+The blocks are listed in the following table. The resonator core (qpair,
+qdac and capbank) is drawn as one cell. The coils are lumped models of 2.0 nH
+a side with a Q of 15, placed outside the IP.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Contents
+     - Current at tt
+   * - lna_in
+     - common-emitter npn13G2 pair, 12 instances with rppd degeneration, rppd
+       and MIM shunt feedback for the match, turned off at its emitters and
+       its feedback opened in test mode
+     - 2 x 1.5 mA
+   * - qpair
+     - npn13G2 pair with grounded emitters, four instances a side,
+       cross-coupled through 25 fF MIM capacitors, base feed of 201 kohm
+       (28 kohm more in parallel in test mode), and the test-mode limiter
+     - 2 x 0.05 to 0.15 mA
+   * - qdac
+     - PMOS unit currents for the fixed share, the Q code, the capacitor-code
+       tracking and the test mode, steered at the drain; the pair's
+       reference of four npn13G2 instances
+     - 2.3 mA with the reference
+   * - capbank
+     - four binary bits of one MIM and NMOS switch unit between tp and tn
+     - leakage
+   * - lna_out
+     - capacitive tap and common-emitter npn13G2 pair with 50 ohm rppd loads
+     - 2 x 2.5 mA
+   * - bias
+     - PMOS mirror from iref and the npn reference diodes of the stages
+     - 0.15 mA
+   * - cml2cmos, div16
+     - AC-coupled self-biased converter and a TSPC divide-by-16, on only in
+       test mode
+     - 1.5 mA in test mode
+   * - fcount
+     - synthesisable counter, window control and serial output
+     - on vddd
+
+3 Ports
+=======
+
+The ports are listed in the following table. Digital inputs use vddd levels.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - analog supply and ground
+   * - vddd
+     - supply
+     - readout and logic supply, same range as vdd
+   * - inp, inn
+     - input
+     - RF input, 100 ohm differential, AC-coupled inside
+   * - outp, outn
+     - output
+     - RF output, back-terminated 100 ohm differential, DC near vdd (the load
+       is floating or AC-coupled)
+   * - ccode[3:0]
+     - input
+     - capacitor code, 0 for the highest f0, 15 for the lowest, 8 mid band
+   * - qcode[3:0]
+     - input
+     - Q code, 8 by default, 15 the highest in normal operation
+   * - test
+     - input
+     - test mode: pair past oscillation with its swing held, input stage off,
+       readout on
+   * - iref
+     - input
+     - bias reference, 20 uA at 27 C, proportional to absolute temperature,
+       sunk from the pin
+   * - refclk
+     - input
+     - 20 MHz reference for the counter
+   * - rst_n
+     - input
+     - counter reset, active low
+   * - fdiv
+     - output
+     - f0/16 in test mode, held low otherwise
+   * - tdo
+     - output
+     - serial code, a start bit 1 and then code[9:0] MSB first, one bit a
+       refclk cycle
+   * - code[9:0], valid
+     - output
+     - the last code in parallel, for the host
+
+4 Operating conditions
+======================
+
+Every figure of this datasheet holds over the conditions in the following
+table. The three sign-off corners combine them as tt (typical, 1.2 V, 27 C,
+20 uA), slow_cold (slow devices and passives, 1.08 V, -40 C, 18 uA) and
+fast_hot (fast devices and passives, 1.32 V, 85 C, 22 uA).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - vdd, vddd
+     - 1.08 to 1.32 V
+   * - temperature
+     - -40 to 85 C
+   * - iref at 27 C
+     - 18 to 22 uA, PTAT
+   * - RF source
+     - 100 ohm differential
+   * - RF load
+     - 100 ohm differential
+   * - refclk
+     - 20 MHz
+
+5 Electrical characteristics
+============================
+
+.. results begin
+
+The table is written by ``make results`` from the last sign-off run.
+
+.. results end
+
+6 Typical characteristics
+=========================
+
+The curves below are drawn by ``make plots`` from fresh runs at tt on the
+cells of the commit named under each group.
+
+.. plots begin
+
+.. plots end
+
+7 Test mode and frequency readout
+=================================
+
+In test mode the pair is driven past oscillation with a fixed current,
+whatever qcode holds, and an uncrossed npn13G2 pair on the tank limits the
+swing within each cycle, near 180 mV a side. lna_in is turned off at its
+emitters and its feedback path is opened, so the oscillation does not depend
+on how the RF input is terminated. The output pair passes the oscillation to
+cml2cmos and div16, and fdiv toggles at f_test/16. fcount counts fdiv over
+windows of 128 refclk cycles, so one code step is 20 MHz x 16 / 128 =
+2.5 MHz and the code is f_test / 2.5 MHz, held at 1023 above full scale.
+
+7.1 Sequence
+------------
+
+The tester follows the steps below.
+
+1. Hold rst_n low for at least one refclk cycle with refclk running, then
+   release it.
+2. Set ccode and raise test. The RF input may be open, at 50 ohm or shorted.
+3. Wait for valid, or for the start bit on tdo. The first code arrives
+   about 139 refclk cycles (7.0 us) after test rises: two cycles of
+   synchroniser, one to start, 8 for the tank to settle and the 128-cycle
+   window.
+4. Read code[9:0] in parallel, or the 10 bits that follow the start bit on
+   tdo, MSB first, one bit a refclk cycle. A new code follows every 128
+   cycles while test and ccode hold.
+5. For the next capacitor code, change ccode with test held high. valid and
+   tdo fall within three refclk cycles, and the count restarts with the same
+   8-cycle wait, so no window spans the change.
+6. Drop test. valid and tdo fall within three refclk cycles and code keeps
+   its last value. The amplifier's gain is back within 1 dB 100 ns after
+   test falls.
+
+The counter's outputs are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signal
+     - Behaviour
+   * - code[9:0]
+     - fdiv rising edges in the last window, 0 after reset
+   * - valid
+     - high from the end of the first window after test rises or ccode
+       changes, low within three refclk cycles of test falling or ccode
+       changing
+   * - tdo
+     - low between frames; a frame of 11 bits (1, then code[9:0] MSB first)
+       starts with valid's rise and after every later window
+
+7.2 Test frequency and f0
+-------------------------
+
+With lna_in off, the tank sees neither its output conductance nor its
+collector capacitance, and the pair and limiter run at a large swing, so the
+test frequency differs slightly from the amplifier's f0 (the peak of Sdd21
+in normal mode). The host therefore takes f0 from the code as
+
+.. math::
+
+   f_0 = K \cdot 2.5\ \mathrm{MHz} \cdot \mathrm{code}
+
+with one factor K for every code and corner, given in the table of section
+5 with the row that holds the corrected frequency within 1 % of f0.
+
+.. readout factor
+
+
+8 Behavioural model
+===================
+
+.. model begin
+
+.. model end
+
+9 Layout
+========
+
+The resonator core (qpair with its reference, qdac and capbank) is drawn by
+``make layout`` from the kit's device cells, 0.21 mm\ :sup:`2` in all. The
+pair, its reference and the coupling capacitors are placed common-centroid
+with dummies, the DAC units form one array with edge dummies, and the bank
+units are interleaved between the tank sides with dummy units at the edges.
+The core is clean in the kit's KLayout DRC deck and matches its schematic in
+netgen LVS, and its RC extraction is simulated in the rows marked extracted.
+
+.. image:: core_layout.png
+
+10 Open items and limitations
+=============================
+
+.. open begin
+
+.. open end
