@@ -39,13 +39,15 @@ results:
 TT_SIM := signoff sim $(CONFIG)
 
 .PHONY: plots
-plots:
+plots: layout
 	$(TT_SIM) tune --corner tt
 	$(TT_SIM) qsweep --corner tt
 	$(TT_SIM) nfsweep --corner tt
 	$(TT_SIM) osc --corner tt --at ccode=8
 	$(TT_SIM) ring --corner tt --at ccode=0
+	$(TT_SIM) logic --corner tt
 	$(PYTHON) scripts/plots.py
+	$(PYTHON) layout/plot.py
 
 # ---------------------------------------------------------------- counter
 # readout-cosim runs the whole test-mode readout once at tt, transistors with

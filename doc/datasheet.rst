@@ -259,9 +259,62 @@ with one factor K for every code and corner, given in the table of section
 8 Behavioural model
 ===================
 
-.. model begin
+The Verilog-A model (models/tflna.va, compiled by OpenVAF) has the four RF
+ports and three instance parameters, ccode, qcode and test. Its equations
+are those of the circuit, one group for each block, listed in the following
+table.
 
-.. model end
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Equation in the model
+   * - coil
+     - 2.0 nH with its series and shunt loss a side, read from the coil model
+   * - capbank
+     - differential capacitance and conductance with every bit off, and what
+       each bit adds when on
+   * - qpair and qdac
+     - pair current from the fixed share, qcode and ccode (test mode: the
+       test share), a negative conductance of a share of I/Vt that
+       compresses with the swing as a tanh, and the pair's capacitance
+       against its current
+   * - limiter
+     - an exponential current a side in half the differential swing, in test
+       mode only, with its idle current stepped by ccode bits 2 and 3
+   * - lna_in
+     - pad admittance, RC feedback, transconductance with its third-order
+       term and the tank-side admittance, with the input stage off in test
+       mode
+   * - tap and lna_out
+     - tap ratio, reverse admittance, transconductance with its third-order
+       term into the 50 ohm loads
+
+Every parameter comes from block simulations made by the model bench at the
+corner being run (``python3 -m charac.model`` through signoff): the bank at
+16 codes, the pair and its DAC at 20 normal-mode and 16 test-mode points,
+lna_in and lna_out as two-ports in both modes, and sine runs for the
+third-order terms and the pair's compression. The admittances are taken at
+the model's own f0 for each code, which is found again until it moves by
+less than 0.01 %. The bench then runs the whole circuit at the 16 capacitor
+codes and the model beside it, and prints the worst difference of peak
+Sdd21 (row model_match in section 5). At tt it also prints the model's
+IIP3 from a two-tone run at ccode 8 and Q code 8, at two tone levels that
+must agree within 1 dB.
+
+The model is meant for system simulation in normal mode and for the
+counter's testbench, which takes its 16 test frequencies from the model in
+test mode. Its limits are listed below.
+
+* The third-order terms and the pair's compression are fitted at tt only.
+  At slow_cold and fast_hot the model is judged on Sdd21 alone.
+* The blocks are characterised with the tank's common mode held, so the
+  model has no common-mode network near 2 f0. Its test frequency sits 0.1
+  to 0.2 % above its own f0, where the transistors' differs from f0 as
+  given in section 7.
+* The model's IIP3 has not been compared with a transistor-level two-tone
+  run.
+
 
 9 Layout
 ========

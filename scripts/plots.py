@@ -9,6 +9,7 @@ the capacitor codes.
 """
 
 import argparse
+import csv
 import sys
 from pathlib import Path
 
@@ -100,6 +101,25 @@ def test_mode_plot(start_folder, ring_folder, release_ns, path):
     plt.close(figure)
 
 
+def counter_plot(folder, path):
+    with open(folder / "codes.csv", newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    ccode = [int(row["ccode"]) for row in rows]
+    code = [int(row["code"]) for row in rows]
+    expected = [float(row["test_hz"]) / 2.5e6 for row in rows]
+    figure, axes = plt.subplots(figsize=(6, 3.2))
+    axes.plot(ccode, expected, "-", color="grey", lw=0.8, label="model test frequency / 2.5 MHz")
+    axes.plot(ccode, code, "o", color="C0", label="fcount code")
+    axes.set_xlabel("ccode")
+    axes.set_ylabel("code (2.5 MHz a step)")
+    axes.set_title("counter fed from the model's test frequency, tt")
+    axes.legend(fontsize=8)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=72)
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--build", type=Path, default=Path("build/signoff"))
@@ -111,6 +131,7 @@ def main(argv=None):
     test_mode_plot(args.build / "tflna.sim.osc/spec/osc/tt_ccode_8",
                    args.build / "tflna.sim.ring/spec/ring/tt_ccode_0", 252,
                    args.out / "tflna_test_mode.png")
+    counter_plot(args.build / "tflna.sim.logic/spec/logic/tt", args.out / "tflna_counter.png")
     return 0
 
 

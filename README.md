@@ -62,37 +62,38 @@ The figures below were made by `signoff run` on signoff/tflna.toml and signoff/c
 | bank_q (own) | 19.43  (slow_cold, extracted) | at least 18.5  | met | core_bank |
 <!-- results end -->
 
-The curves below were made by `signoff sim signoff/tflna.toml tune --corner
-tt` and `... qsweep --corner tt` and `scripts/plots.py` on the cells of
-commit 2d1be83 (schematic): Sdd21 and Sdd11 over the 16 capacitor codes, and
-the loaded Q and peak gain over the 16 Q codes at ccode 8.
-
-![Sdd21 and Sdd11 over ccode](doc/tflna_sdd21_codes.png)
-![Q sweep](doc/tflna_q_sweep.png)
+The datasheet, doc/datasheet.rst, gives the ports, operating conditions,
+the results at each corner, the main curves, the test-mode procedure and the
+open items.
 
 ## Running it
 
-The machine needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python
-3.11 with the packages in requirements.txt (gdstk draws the core), KLayout's
-Python module as `$PYTHON_EXE`, and `signoff`, the sign-off command that
-judges every figure against the specification's limits. Only a run whose
-last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
-that failed stands in `signoff/pending`.
+The machine needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`,
+OpenVAF, Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts under
+`$FLOW_HOME`, Python 3.11 with the packages in requirements.txt (gdstk draws
+the core), KLayout's Python module as `$PYTHON_EXE`, and `signoff`, the
+sign-off command that judges every figure against the specification's
+limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that everything that failed stands in `signoff/pending`.
 
-Set up, draw the core and run every bench at tt with the plots:
+Set up, draw the core and run every bench at tt:
 
     make setup && make layout && make main
 
-Pass the tests (measurement and sizing tests, then `signoff run` on
+Pass the tests (measurement, model and counter tests, then `signoff run` on
 signoff/core.toml and signoff/tflna.toml over all corners and mismatch), as
-CI does, and write the results table above from that run:
+CI does, and write the results tables of this file and the datasheet from
+that run:
 
     make check && make results
 
-Other targets: `make tables` sweeps the device tables again, `make sizing`
-compares the first-cut sizes with the cells, `make tt-BENCH` runs one bench
-at tt, and `make crossings` and `make mismatch` run the records outside CI
-(doc/crossings.rst and doc/mismatch_q15.rst).
+The datasheet's curves come from fresh runs at tt with `make plots`. Other
+targets: `make flow` runs the counter through the OpenROAD flow, `make
+tables` sweeps the device tables again, `make sizing` compares the first-cut
+sizes with the cells, `make tt-BENCH` runs one bench at tt, and `make
+crossings`, `make mismatch`, `make qcode-step` and `make readout-cosim` run
+the records outside CI (doc/crossings.rst, doc/mismatch_q15.rst,
+doc/qcode_step.rst and the readout co-simulation in doc/datasheet.rst).
 
 ## Contents
 
@@ -101,7 +102,11 @@ The project is laid out as follows.
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block: lna_in, qpair, capbank, qdac, bias, lna_out, cml2cmos, div16, core and the top level tflna |
-| models/ | the lumped coil model (2.0 nH a side, Q of 15) |
+| models/ | the lumped coil model (2.0 nH a side, Q of 15) and the Verilog-A model of the whole amplifier |
+| charac/ | block characterisation, the model's fit and its bench against the transistors |
+| rtl/ | fcount, the test-mode counter in SystemVerilog, delivered beside the analog top level |
+| verif/ | the counter's self-checking testbench, its reset test and the readout co-simulation |
+| flow/ | the counter's OpenROAD flow settings, constraints and script |
 | layout/ | the gdstk script that draws the resonator core from the kit's device cells into build/layout |
 | benches/ | ngspice decks, one a group of rows, and their shared fixtures |
 | meas/ | S-parameters, peak, mu, coverage, transient and stress measurements, with `python3 -m meas.post` |
@@ -109,16 +114,16 @@ The project is laid out as follows.
 | scripts/ | plots and the results table |
 | signoff/ | the sign-off configurations (tflna and the drawn core), the locked limits and corners, and the pending list |
 | crossings/ | the crossing corners and the mismatch record's benches, run outside CI |
-| doc/ | design review, crossing and mismatch records, notes on design failures, plots |
+| doc/ | datasheet, design review, crossing, mismatch and qcode-step records, notes on design failures, plots |
 | tests/ | tests of the measurement code, test inputs in tests/cases/ and the planted faults in tests/faults/ |
 
 ## Status
 
 The whole circuit is at transistor level and is judged at three corners,
-with mismatch on the balance row. The test mode is under control: its
-swing, start-up stress, DAC headroom, settling with the RF input open and at
-50 ohm, ringdown and gain recovery each have a row. The resonator core is
-drawn. The Verilog-A model, the counter and its flow, their two planted
-faults and the datasheet are not done yet; `signoff/pending` lists each of
-them, and every open case of the crossings, with its reason, and CI prints
-it.
+with mismatch on the balance row, and its gain also around the extracted
+core. The Verilog-A model, the counter with its testbench, reset test and
+OpenROAD flow, and four planted faults (two in circuits, one in the layout,
+one in the logic) are in. Every other bench still simulates the core's
+schematic, the crossing record and the model's test frequency have open
+cases, and two stretch rows are unmet. `signoff/pending` lists each with
+its reason, and CI prints it.
