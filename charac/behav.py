@@ -38,6 +38,16 @@ def preamble(title, osdi, temp):
                       f".temp {temp}"])
 
 
+def instance(name, values, settings, source):
+    """A model instance with its card, the given source lines and 50 ohm
+    loads."""
+    return [card(f"m_{name}", values), *source,
+            f"Rlp_{name} op_{name} 0 50",
+            f"Rln_{name} on_{name} 0 50",
+            f"N{name} ip_{name} in_{name} op_{name} on_{name} m_{name} "
+            + " ".join(f"{key}={value}" for key, value in settings.items())]
+
+
 # ---------------------------------------------------------------- AC
 def ac_deck(osdi, temp, cases, sweep):
     """One deck holding a model instance per case (name, values, instance
@@ -45,15 +55,11 @@ def ac_deck(osdi, temp, cases, sweep):
     start, stop, points = sweep
     lines = [preamble("tflna model: differential gain", osdi, temp)]
     for name, values, settings in cases:
-        lines += [card(f"m_{name}", values),
-                  f"Vsp_{name} sp_{name} 0 dc 0 ac 0.5",
-                  f"Vsn_{name} sn_{name} 0 dc 0 ac -0.5",
-                  f"Rsp_{name} sp_{name} ip_{name} 50",
-                  f"Rsn_{name} sn_{name} in_{name} 50",
-                  f"Rlp_{name} op_{name} 0 50",
-                  f"Rln_{name} on_{name} 0 50",
-                  f"N{name} ip_{name} in_{name} op_{name} on_{name} m_{name} "
-                  + " ".join(f"{key}={value}" for key, value in settings.items())]
+        lines += instance(name, values, settings,
+                          [f"Vsp_{name} sp_{name} 0 dc 0 ac 0.5",
+                           f"Vsn_{name} sn_{name} 0 dc 0 ac -0.5",
+                           f"Rsp_{name} sp_{name} ip_{name} 50",
+                           f"Rsn_{name} sn_{name} in_{name} 50"])
     probes = " ".join(f"v(op_{name}) v(on_{name})" for name, _, _ in cases)
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
               f"ac lin {points} {start:.6g} {stop:.6g}",
@@ -120,13 +126,9 @@ def intercept(folder, osdi, temp, values, settings, centre, spacing, emf,
 def oscillation_deck(osdi, temp, cases, stop, step):
     lines = [preamble("tflna model: test-mode oscillation", osdi, temp)]
     for name, values, settings in cases:
-        lines += [card(f"m_{name}", values),
-                  f"Rsp_{name} ip_{name} 0 1e12",
-                  f"Rsn_{name} in_{name} 0 1e12",
-                  f"Rlp_{name} op_{name} 0 50",
-                  f"Rln_{name} on_{name} 0 50",
-                  f"N{name} ip_{name} in_{name} op_{name} on_{name} m_{name} "
-                  + " ".join(f"{key}={value}" for key, value in settings.items())]
+        lines += instance(name, values, settings,
+                          [f"Rsp_{name} ip_{name} 0 1e12",
+                           f"Rsn_{name} in_{name} 0 1e12"])
     probes = " ".join(tank_probes(name) for name, _, _ in cases)
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
               f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",

@@ -180,12 +180,35 @@ The table is written by ``make results`` from the last sign-off run.
 6 Typical characteristics
 =========================
 
-The curves below are drawn by ``make plots`` from fresh runs at tt on the
-cells of the commit named under each group.
+The curves below were drawn at tt by ``make plots``, from fresh runs on the
+cells of commit 18d14d2 (schematic core).
 
-.. plots begin
+Sdd21 and Sdd11 over the 16 capacitor codes at Q code 8 are shown below.
+The grey band is the specified tuning range.
 
-.. plots end
+.. image:: tflna_sdd21_codes.png
+
+The loaded Q and the peak gain over the 16 Q codes at ccode 8 are shown
+below.
+
+.. image:: tflna_q_sweep.png
+
+The noise figure over frequency at ccode 8 and Q code 8 is shown below,
+with the 7 dB limit dashed.
+
+.. image:: tflna_noise.png
+
+A test-mode start with the RF input open at ccode 8, and the ringdown after
+test falls at ccode 0 and Q code 15, are shown below as the differential
+tank voltage.
+
+.. image:: tflna_test_mode.png
+
+The counter's code at each capacitor code, from its testbench fed with the
+model's test frequencies, is shown below.
+
+.. image:: tflna_counter.png
+
 
 7 Test mode and frequency readout
 =================================

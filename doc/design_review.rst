@@ -140,10 +140,13 @@ reviewed independently yet.
      - The counter does not know when a valid window starts, so the first
        code after test rises can be badly wrong.
      - major
-     - Not built yet. The counter must synchronise test, hold valid and tdo
-       low while it is low, open its first window at least 8 refclk cycles
-       after it rises, and restart after a ccode change.
-     - pending until the counter lands
+     - fcount takes test and ccode through two-flop synchronisers, drops
+       valid and tdo within three refclk cycles of test falling or ccode
+       changing, waits 8 refclk cycles before its first window and restarts
+       the wait after every ccode change. Its testbench checks each of these
+       with fdiv running at twice its rate during the wait, so an early
+       window reads high.
+     - logic_bench and logic_code rows; fault fcount_gray_conversion
    * - S4
      - Capacitance-only extraction leaves out the bank's wiring resistance,
        about 1.5 dB of gain at ccode 8.
@@ -152,10 +155,13 @@ reviewed independently yet.
        "rc"``) in signoff/core.toml. The bank alone keeps a Q of 24.3 at
        1.95 GHz and ccode 15 at tt, against 29.7 on the schematic, and a
        trial gain run on the extracted core gave 13.92 dB at tt against
-       14.28 dB (note on the core layout). The whole tflna run still
-       simulates the schematic core, because the extracted one runs too
-       slowly for CI.
-     - bank_q row in signoff/core.toml; core_extracted in the pending list
+       14.28 dB (note on the core layout). The whole circuit's gain around
+       the extracted core is a row of signoff/core.toml (13.92 dB at tt,
+       11.35 dB at slow_cold, 16.11 dB at fast_hot; ``signoff sim`` at
+       commit c218c36). The other benches still simulate the schematic
+       core, because the extracted one runs too slowly for CI.
+     - bank_q and gain_extracted rows in signoff/core.toml; core_extracted
+       in the pending list
    * - D1
      - Test-mode bursts held for the planned pair, and one fixed test current
        overdrove ccode 0 by about 80 %.
