@@ -89,6 +89,12 @@ crossings:
 	-$(CROSS_SIM) osc --corner fast_hot --at ccode=$(ALL_CCODES) --out build/crossings/osc_fast_hot
 	$(PYTHON) -m crossings.collect build/crossings
 
+# Two 140 ns transients of the whole circuit at tt, about 4 minutes on one
+# core, to compare with the model's intercept.
+.PHONY: iip3-transistor
+iip3-transistor:
+	signoff sim crossings/iip3.toml iip3 --corner tt --out build/iip3
+
 mismatch:
 	-signoff sim crossings/mismatch.toml stab_code -j $(CROSS_JOBS) --corner fast_hot --samples 30 --out build/crossings/stab_q15
 	-signoff sim crossings/mismatch.toml ring_source -j $(CROSS_JOBS) --corner fast_hot --samples $(RING_SAMPLES) --out build/crossings/ring_q15

@@ -50,6 +50,52 @@ def report(folder):
     return "\n".join(lines) + "\n"
 
 
+def limits(config_paths):
+    """Each row's min and max, from the configurations and their includes."""
+    import tomllib
+    found, queue = {}, list(config_paths)
+    while queue:
+        data = tomllib.loads(Path(queue.pop()).read_text())
+        queue += [data["include"]] if isinstance(data.get("include"), str) else data.get("include", [])
+        for row in data.get("spec", []):
+            found[row["name"]] = (row.get("min"), row.get("max"))
+    return found
+
+
+def case_name(where):
+    corner, *rest = where.split()
+    return " ".join([corner] + [item.replace(".0", "") for item in rest])
+
+
+def rst_table(folder, bounds, extra=()):
+    """One list-table a stage: a line a case, a column a row, and the
+    printed figures named in extra. A value outside its row's limits is
+    marked missed."""
+    _, rows, runs = records(folder)
+    names = list(dict.fromkeys(row["row"] for row in rows))
+    units = {row["row"]: row["unit"] for row in rows}
+    cases = {}
+    for row in rows:
+        value = float(row["value"])
+        low, high = bounds.get(row["row"], (None, None))
+        missed = (low is not None and value < low) or (high is not None and value > high)
+        cases.setdefault(case_name(row["where"]), {})[row["row"]] = \
+            f"{value:.4g}" + (" (missed)" if missed else "")
+    for run in runs:
+        printed = figures(run)
+        case = case_name(run.name.replace("_ccode_", " ccode=").replace("_rsource_", " rsource="))
+        for name in extra:
+            if name in printed and case in cases:
+                cases[case][name] = f"{float(printed[name]):.3g}"
+    columns = names + list(extra)
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Case"]
+    lines += [f"     - {name}" + (f" ({units[name]})" if units.get(name) else "") for name in columns]
+    for case, values in cases.items():
+        lines.append(f"   * - {case}")
+        lines += [f"     - {values.get(name, 'not run')}" for name in columns]
+    return "\n".join(lines) + "\n"
+
+
 def folders(paths):
     """Run folders named, or those one level below a named parent."""
     for path in paths:
@@ -65,11 +111,18 @@ def folders(paths):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m crossings.collect")
     parser.add_argument("paths", type=Path, nargs="+")
+    parser.add_argument("--rst", action="store_true",
+                        help="print one reStructuredText table a folder")
+    parser.add_argument("--config", nargs="+", default=["signoff/tflna.toml"],
+                        help="configurations whose rows give the limits")
+    parser.add_argument("--extra", nargs="*", default=[],
+                        help="printed figures to add as columns")
     args = parser.parse_args(argv)
     try:
+        bounds = limits(args.config) if args.rst else {}
         for folder in folders(args.paths):
-            print(report(folder))
-    except (OSError, csv.Error) as error:
+            print(rst_table(folder, bounds, args.extra) if args.rst else report(folder))
+    except (OSError, csv.Error, KeyError, ValueError) as error:
         print(f"collect: {error}", file=sys.stderr)
         return 1
     return 0

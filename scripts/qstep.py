@@ -65,6 +65,12 @@ def setup(path):
 
 
 # ---------------------------------------------------------------- signal helpers
+def transducer_db(ratio):
+    """Transducer gain from the output to open-source voltage ratio, with
+    the 100 ohm source and load of the bench."""
+    return 20 * np.log10(2 * ratio)
+
+
 def smoothed(t, v, period):
     """v on a uniform grid, averaged over one tone period."""
     dt = period / GRID
@@ -103,9 +109,11 @@ def excursion(t, v, start, stop):
 
 
 def move(t, v, start, stop):
-    """Largest move of v after start from its mean before it."""
+    """Largest move of v after start from its mean before it, and the mean
+    move over the last FIT_SPAN before stop."""
     reference = v[window(t, start - BEFORE, start)].mean()
-    return worst(v[window(t, start, stop)] - reference)
+    final = v[window(t, stop - FIT_SPAN, stop)].mean() - reference
+    return worst(v[window(t, start, stop)] - reference), final
 
 
 def settling(t, out, freq, start, stop):
@@ -123,7 +131,7 @@ def settling(t, out, freq, start, stop):
 
 
 # ---------------------------------------------------------------- figures
-def segment(name, t, data, setup_values, start, stop, ac_gain):
+def segment(name, t, data, setup_values, start, stop, ac_gain, level_before):
     freq = setup_values["f0"]
     out = data["v(lp)"] - data["v(ln)"]
     figures = {}
@@ -137,14 +145,17 @@ def segment(name, t, data, setup_values, start, stop, ac_gain):
         figures[f"{name}_{stage}_final_pct"] = 100 * final
 
     moves = {line: move(t, data[vector], start, stop) for line, vector in LINES.items()}
-    for line, value in moves.items():
-        figures[f"{name}_{line}_move_mv"] = 1e3 * value
-    figures[f"{name}_gate_move_mv"] = 1e3 * worst(np.array(list(moves.values())))
+    for line, (peak, final) in moves.items():
+        figures[f"{name}_{line}_move_mv"] = 1e3 * peak
+        figures[f"{name}_{line}_final_mv"] = 1e3 * final
+    peaks = np.array([peak for peak, _ in moves.values()])
+    figures[f"{name}_gate_move_mv"] = 1e3 * worst(peaks)
 
     settled, settle = settling(t, out, freq, start, stop)
-    gain_db = 20 * np.log10(settled / (2 * setup_values["tone"]))
-    ac_db = 20 * np.log10(ac_gain)
+    gain_db = transducer_db(settled / (2 * setup_values["tone"]))
+    ac_db = transducer_db(ac_gain)
     figures[f"{name}_settle_ns"] = 1e9 * settle
+    figures[f"{name}_gain_step_db"] = gain_db - level_before
     figures[f"{name}_gain_db"] = gain_db
     figures[f"{name}_ac_gain_db"] = ac_db
     figures[f"{name}_gain_error_db"] = gain_db - ac_db
@@ -165,13 +176,15 @@ def measure(directory):
     # ahead of the step, the bench's own check against AC
     out = data["v(lp)"] - data["v(ln)"]
     before = abs(timing.tone(t, out, values["f0"], step - FIT_SPAN, step))
-    before_db = 20 * np.log10(before / (2 * values["tone"]))
+    before_db = transducer_db(before / (2 * values["tone"]))
     figures = {"f0_ghz":               values["f0"] / 1e9,
                "before_gain_db":       before_db,
-               "before_gain_error_db": before_db - 20 * np.log10(values["gain_from"])}
+               "before_gain_error_db": before_db - transducer_db(values["gain_from"])}
 
-    figures.update(segment("up", t, data, values, step, back, values["gain_to"]))
-    figures.update(segment("back", t, data, values, back, end, values["gain_from"]))
+    figures.update(segment("up", t, data, values, step, back,
+                           values["gain_to"], before_db))
+    figures.update(segment("back", t, data, values, back, end,
+                           values["gain_from"], figures["up_gain_db"]))
     return figures
 
 
