@@ -181,7 +181,8 @@ The table is written by ``make results`` from the last sign-off run.
 =========================
 
 The curves below were drawn at tt by ``make plots``, from fresh runs on the
-cells of commit 18d14d2 (schematic core).
+cells of commit 18d14d2 (schematic core). The counter's run was repeated at
+commit 34600ee, whose cells and model are the same.
 
 Sdd21 and Sdd11 over the 16 capacitor codes at Q code 8 are shown below.
 The grey band is the specified tuning range.

@@ -128,8 +128,8 @@ def main(argv=None):
     codes_plot(args.build / "tflna.sim.tune/spec/tune/tt", args.out / "tflna_sdd21_codes.png")
     q_plot(args.build / "tflna.sim.qsweep/spec/qsweep/tt", args.out / "tflna_q_sweep.png")
     noise_plot(args.build / "tflna.sim.nfsweep/spec/nfsweep/tt", args.out / "tflna_noise.png")
-    test_mode_plot(args.build / "tflna.sim.osc/spec/osc/tt_ccode_8",
-                   args.build / "tflna.sim.ring/spec/ring/tt_ccode_0", 252,
+    test_mode_plot(args.build / "tflna.sim.osc/spec/osc/tt_ccode_8.0",
+                   args.build / "tflna.sim.ring/spec/ring/tt_ccode_0.0", 252,
                    args.out / "tflna_test_mode.png")
     counter_plot(args.build / "tflna.sim.logic/spec/logic/tt", args.out / "tflna_counter.png")
     return 0
