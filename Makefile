@@ -89,6 +89,17 @@ crossings:
 	-$(CROSS_SIM) osc --corner fast_hot --at ccode=$(ALL_CCODES) --out build/crossings/osc_fast_hot
 	$(PYTHON) -m crossings.collect build/crossings
 
+# A Q code step under a tone at f0: Q code 8 and 0 to 15 and back at three
+# corners, about 9 minutes a corner on one core. The records and their table
+# stay even when a row is missed, and the status is passed on afterwards.
+QSTEP_OUT ?= build/crossings/qstep
+
+.PHONY: qcode-step
+qcode-step:
+	mkdir -p $(dir $(QSTEP_OUT))
+	signoff sim crossings/qstep.toml qstep -j 1 --corner tt,slow_cold,fast_hot --out $(QSTEP_OUT) > $(QSTEP_OUT).txt; status=$$?; cat $(QSTEP_OUT).txt; \
+	$(PYTHON) -m crossings.collect $(QSTEP_OUT) > $(QSTEP_OUT).md || status=1; exit $$status
+
 # Two 140 ns transients of the whole circuit at tt, about 4 minutes on one
 # core, to compare with the model's intercept.
 .PHONY: iip3-transistor

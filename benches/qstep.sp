@@ -1,6 +1,6 @@
 tflna qstep: Q code step while a tone runs through the whole chain
 * ============================================================================
-* qstep.sp  Q code step and return under a tone at f0
+* qstep.sp  Q code step and return under a tone
 * ============================================================================
 * The fixture's Q code sources are DC, so its lines are copied here with a
 * PWL on q0 to q3. Keep them in step with benches/fixture.spice.

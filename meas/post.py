@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from meas import peak, sparams, stability, stress, timing
+from meas import peak, readout, sparams, stability, stress, timing
 from meas.coverage import coverage
 from meas.sparams import db
 from meas.wrdata import MeasError, read
@@ -140,10 +140,11 @@ def osc(args):
     if args.f0_file:
         f0 = read_frequency(args.dir / args.f0_file)
         figures["test_offset_pct"] = 100 * (DIVIDE / period - f0) / f0
-        if args.correction:
-            figures["readout_error_pct"] = 100 * abs(args.correction * DIVIDE / period - f0) / f0
-    elif args.correction:
-        raise MeasError("--correction needs --f0-file")
+        if args.ccode is not None:
+            corrected = readout.factor(args.ccode) * DIVIDE / period
+            figures["readout_error_pct"] = 100 * abs(corrected - f0) / f0
+    elif args.ccode is not None:
+        raise MeasError("--ccode needs --f0-file")
     return figures
 
 
@@ -283,8 +284,8 @@ def parser():
                                     help="test pin falling edge time in ns")
     options["osc"].add_argument("--f0-file",
                                 help="file in --dir whose first word is the normal-mode f0 in Hz")
-    options["osc"].add_argument("--correction", type=float,
-                                help="factor from the test frequency to f0, as the host applies it")
+    options["osc"].add_argument("--ccode", type=int,
+                                help="capacitor code, for the host's correction to f0")
     options["osc"].add_argument("--vddd", type=float, required=True,
                                 help="digital supply in V, fdiv threshold at half")
     for name in ("chain", "recover"):

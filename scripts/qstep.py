@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+# run as a file, so the root is put on the path for meas
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from meas import timing                      # noqa: E402
@@ -136,7 +137,6 @@ def segment(name, t, data, setup_values, start, stop, ac_gain, level_before):
     out = data["v(lp)"] - data["v(ln)"]
     figures = {}
 
-    grid_t = None
     for stage, vector in STAGES.items():
         grid_t, level = smoothed(t, data[vector], 1 / freq)
         peak, beyond, final = excursion(grid_t, level, start, stop)

@@ -5,6 +5,8 @@
 import numpy as np
 import pytest
 
+from meas import readout
+
 from synth import (band_edges, bandpass, clock, mixed, post, post_command,
                    single_ended, time_grid, write_sweep, write_wave)
 
@@ -212,17 +214,29 @@ def test_osc(tmp_path):
 
 def test_osc_correction(tmp_path):
     osc_record(tmp_path)
-    # corrected test frequency against f0, on either side
-    for f0, factor in ((1.7e9, 1.01), (1.7e9, 0.99), (1.75e9, 1.02)):
-        (tmp_path / "f0.txt").write_text(f"{f0:.6e}\n")
-        code, figures, error = post("osc", "--dir", tmp_path, "--edge-ns", 70, "--vddd", 1.2,
-                                    "--f0-file", "f0.txt", "--correction", factor)
-        assert code == 0, error
-        assert figures["readout_error_pct"] == pytest.approx(
-            100 * abs(factor * 16 / 9.4e-9 - f0) / f0, abs=1e-3)
+    # corrected test frequency against f0, on either side, in every range
+    for f0 in (1.7e9, 1.75e9):
+        for ccode in (0, 5, 6, 10, 11, 15):
+            (tmp_path / "f0.txt").write_text(f"{f0:.6e}\n")
+            code, figures, error = post("osc", "--dir", tmp_path, "--edge-ns", 70, "--vddd", 1.2,
+                                        "--f0-file", "f0.txt", "--ccode", ccode)
+            assert code == 0, error
+            assert figures["readout_error_pct"] == pytest.approx(
+                100 * abs(readout.factor(ccode) * 16 / 9.4e-9 - f0) / f0, abs=1e-3)
     code, _, error = post("osc", "--dir", tmp_path, "--edge-ns", 70, "--vddd", 1.2,
-                          "--correction", 1.01)
+                          "--ccode", 8)
     assert code == 1 and "--f0-file" in error
+    code, _, error = post("osc", "--dir", tmp_path, "--edge-ns", 70, "--vddd", 1.2,
+                          "--f0-file", "f0.txt", "--ccode", 16)
+    assert code == 1 and "outside" in error
+
+
+def test_readout_factors_cover_every_code():
+    assert [readout.factor(ccode) for ccode in (0, 5)] == [readout.FACTORS[0][2]] * 2
+    assert readout.factor(15) == readout.FACTORS[-1][2]
+    for ccode in (-1, 16):
+        with pytest.raises(readout.MeasError):
+            readout.factor(ccode)
 
 
 @pytest.mark.parametrize("collector, switch, dip, stress", [

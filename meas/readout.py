@@ -1,0 +1,22 @@
+# ============================================================================
+# readout.py  host correction from test frequency to f0
+# ============================================================================
+
+from meas.wrdata import MeasError
+
+# ---------------------------------------------------------------- factor by ccode
+# First ccode, last ccode, factor. The host multiplies the code's frequency
+# (code x 2.5 MHz) by the factor of the ccode it set.
+FACTORS = (
+    (0,  5,  1.0045),
+    (6,  10, 1.0),
+    (11, 15, 0.996),
+)
+
+
+def factor(ccode):
+    """Correction factor for a capacitor code."""
+    for first, last, value in FACTORS:
+        if first <= ccode <= last:
+            return value
+    raise MeasError(f"ccode {ccode} is outside 0 to 15")
