@@ -274,10 +274,31 @@ in normal mode). The host therefore takes f0 from the code as
 
    f_0 = K \cdot 2.5\ \mathrm{MHz} \cdot \mathrm{code}
 
-with one factor K for every code and corner, given in the table of section
-5 with the row that holds the corrected frequency within 1 % of f0.
+with one factor K for each range of capacitor codes, listed in the
+following table. The test frequency reads below f0 at the high-frequency
+codes and above it at the low ones, by up to about 0.6 % at the three
+sign-off corners.
 
-.. readout factor
+.. list-table::
+   :header-rows: 1
+
+   * - ccode
+     - K
+   * - 0 to 4
+     - 1.005
+   * - 5 to 10
+     - 1.000
+   * - 11 to 15
+     - 0.998
+
+The factors were set from osc runs at tt, slow_cold and fast_hot, with the
+RF input open and shorted, at commit 0992e47 (``make crossings`` and the
+sweep over every ccode at fast_hot). Those runs take a 20 ps step, which
+reads the period up to 0.4 % long at 2.2 GHz, so the factors carry that
+error too. The row readout_error of section 5 holds the corrected test
+frequency within 1 % of f0 at ccode 0, 8 and 15 at every corner. At the
+crossings the worst test frequency sat 1.22 % above f0 at ccode 15
+(fast_hot_iref22_wcs), 1.02 % after the correction.
 
 
 8 Behavioural model

@@ -265,6 +265,14 @@ KINDS = {"gain": gain, "tune": tune, "stab": stab, "mu": mu, "mm": mm, "qmax": q
 
 
 # ---------------------------------------------------------------- command line
+def code_number(text):
+    """A code as signoff passes it, which may be written as 8.0."""
+    value = float(text)
+    if not value.is_integer():
+        raise argparse.ArgumentTypeError(f"{text} is not a whole code")
+    return int(value)
+
+
 def parser():
     top = argparse.ArgumentParser(
         prog="python3 -m meas.post",
@@ -284,7 +292,7 @@ def parser():
                                     help="test pin falling edge time in ns")
     options["osc"].add_argument("--f0-file",
                                 help="file in --dir whose first word is the normal-mode f0 in Hz")
-    options["osc"].add_argument("--ccode", type=int,
+    options["osc"].add_argument("--ccode", type=code_number,
                                 help="capacitor code, for the host's correction to f0")
     options["osc"].add_argument("--vddd", type=float, required=True,
                                 help="digital supply in V, fdiv threshold at half")

@@ -8,9 +8,9 @@ from meas.wrdata import MeasError
 # First ccode, last ccode, factor. The host multiplies the code's frequency
 # (code x 2.5 MHz) by the factor of the ccode it set.
 FACTORS = (
-    (0,  5,  1.0045),
-    (6,  10, 1.0),
-    (11, 15, 0.996),
+    (0,  4,  1.005),
+    (5,  10, 1.0),
+    (11, 15, 0.998),
 )
 
 

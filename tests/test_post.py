@@ -216,7 +216,7 @@ def test_osc_correction(tmp_path):
     osc_record(tmp_path)
     # corrected test frequency against f0, on either side, in every range
     for f0 in (1.7e9, 1.75e9):
-        for ccode in (0, 5, 6, 10, 11, 15):
+        for ccode in (0, 4, 5, 10, 11, 15):
             (tmp_path / "f0.txt").write_text(f"{f0:.6e}\n")
             code, figures, error = post("osc", "--dir", tmp_path, "--edge-ns", 70, "--vddd", 1.2,
                                         "--f0-file", "f0.txt", "--ccode", ccode)
@@ -232,8 +232,10 @@ def test_osc_correction(tmp_path):
 
 
 def test_readout_factors_cover_every_code():
-    assert [readout.factor(ccode) for ccode in (0, 5)] == [readout.FACTORS[0][2]] * 2
-    assert readout.factor(15) == readout.FACTORS[-1][2]
+    for first, last, value in readout.FACTORS:
+        assert readout.factor(first) == readout.factor(last) == value
+    assert [readout.FACTORS[k + 1][0] - readout.FACTORS[k][1] for k in range(2)] == [1, 1]
+    assert readout.FACTORS[0][0] == 0 and readout.FACTORS[-1][1] == 15
     for ccode in (-1, 16):
         with pytest.raises(readout.MeasError):
             readout.factor(ccode)
