@@ -73,7 +73,7 @@ readout-cosim-short:
 # ---------------------------------------------------------------- crossings outside CI
 # Both targets record runs that CI cannot afford. A missed row is a result
 # here, so make carries on past it, and collect lists every record.
-CROSSINGS   := fast_hot_low,slow_cold_high,fast_hot_iref22_wcs,slow_cold_iref18_bcs,ff_passive_wcs,ss_passive_bcs,sf,fs
+CROSSINGS   := fast_hot_low,slow_cold_high,fast_hot_iref22_wcs,slow_cold_iref18_bcs,ff_passive_wcs,ss_passive_bcs,sf,fs,hot_low_hbt_wcs
 CROSS_JOBS  ?= 2
 CROSS_SIM   := signoff sim crossings/crossings.toml -j $(CROSS_JOBS)
 ALL_CCODES  := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15

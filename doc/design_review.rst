@@ -14,8 +14,9 @@ coupling ratio, the ccode-tracking pair current and the stage reference
 ratios), was then reviewed by hand calculation and one short simulation
 (C1 to C8), and the revised test mode by hand calculation (C9 to C13).
 The limiter circuit that answers C2 and C9 (an uncrossed npn pair on the
-tank with a divider bias) was chosen after those reviews and has not been
-reviewed independently yet.
+tank with a divider bias) and the switched base feed were chosen after
+those reviews, and were then reviewed on their own by hand calculation and
+15 short simulations (L1 and L2).
 
 .. list-table:: Review findings and their cover.
    :header-rows: 1
@@ -283,3 +284,23 @@ reviewed independently yet.
      - A series switch opens the feedback path at the tank instead, its
        on-resistance folded into R_F.
      - settle rows at 50 ohm and with the input open
+   * - L1
+     - 85 C, 1.08 V, wcs HBTs, ccode 15, RF input open: beta falls to about
+       280 at the test density (858 cold), the test-mode feed drops 0.18 to
+       0.32 V against the 40 mV of C10, vbq reaches 0.98 V, the DAC copies
+       keep 0.078 V and the oscillation does not start within 200 ns. The
+       locked corners never pair heat with wcs HBTs.
+     - critical
+     - Not fixed. A test-mode feed of 7 kohm with 8 um switches made it
+       worse (73 mV a side, settling at 250 ns, 0.078 V of headroom), and
+       its switches broke the core's DRC; note
+       ``failures/test_start_hot_hbt_wcs.rst``. The case is a corner of
+       doc/crossings.rst.
+     - crossing hot_low_hbt_wcs; test_start_hot_hbt_wcs in the pending list
+   * - L2
+     - fast_hot_iref22_wcs (ff, 1.32 V, 85 C, res and hbt wcs, 22 uA),
+       ccode 15: the settled swing is 115 mV a side against the 120 mV of
+       the swing row, with the same cause as L1.
+     - major
+     - Not fixed, as L1.
+     - crossing fast_hot_iref22_wcs; the crossings entry of the pending list
