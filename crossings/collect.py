@@ -62,9 +62,15 @@ def limits(config_paths):
     return found
 
 
+def natural(text):
+    """Sort key that puts ccode=2 before ccode=10, keeping corners apart."""
+    return [(0, int(part), "") if part.isdigit() else (1, 0, part)
+            for part in re.split(r"(\d+)", text)]
+
+
 def case_name(where):
     corner, *rest = where.split()
-    return " ".join([corner] + [item.replace(".0", "") for item in rest])
+    return " ".join([corner] + [re.sub(r"=(-?\d+)\.0$", r"=\1", item) for item in rest])
 
 
 def rst_table(folder, bounds, extra=()):
@@ -90,7 +96,7 @@ def rst_table(folder, bounds, extra=()):
     columns = names + list(extra)
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - Case"]
     lines += [f"     - {name}" + (f" ({units[name]})" if units.get(name) else "") for name in columns]
-    for case, values in cases.items():
+    for case, values in sorted(cases.items(), key=lambda item: natural(item[0])):
         lines.append(f"   * - {case}")
         lines += [f"     - {values.get(name, 'not run')}" for name in columns]
     return "\n".join(lines) + "\n"

@@ -9,10 +9,11 @@ bias reference together (tt, slow_cold and fast_hot). The crossings below
 take the combinations that the specification's ranges allow but those
 corners never make: slow and cold at high supply, fast and hot at low supply,
 passives against transistors, skewed MOS, the reference against its
-resistor, and slow MOS with the low-capacitance MIM corner at the divider.
-They are defined in crossings/crossings.toml, which includes the sign-off
-configuration and adds only corners, so every bench and row is the one that
-CI runs. They are run by ``make crossings`` and never by CI.
+resistor, slow MOS with the low-capacitance MIM corner at the divider, and
+heat with slow HBTs. They are defined in crossings/crossings.toml, which
+includes the sign-off configuration and adds only corners, so every bench
+and row is the one that CI runs. They are run by ``make crossings`` and
+never by CI.
 
 The crossing corners are listed below. iref27 is the bias reference at 27 C,
 and res, cap and hbt are the PDK's rppd and rhigh, cap_cmim and npn13G2
@@ -102,41 +103,40 @@ corners (cap bcs is the 0.9 times capacitance corner).
      - bcs
      - wcs
      - 18 uA
+   * - hot_low_hbt_wcs
+     - tt
+     - 1.08 V
+     - 85 C
+     - typ
+     - typ
+     - wcs
+     - 20 uA
 
 Each block's shortest bench is run once at each crossing: gain, tune and
 noise for the signal path, readout for the divider, and osc for the test
 mode at ccode 0 and 15 with the RF input open. The divider crossing
-(slow_cold_mim_bcs) runs readout alone. Two more records are made at the
-locked corners: the test mode with the RF input shorted, and osc at every
-capacitor code at fast_hot.
+(slow_cold_mim_bcs) runs readout alone. Three more records are made at the
+locked corners: the noise figure split by the HBT corner, the test mode with
+the RF input shorted, and osc at every capacitor code at fast_hot.
 
 2 Runs
 ------
 
-The record was made by ``make crossings CROSS_JOBS=1`` on 2026-12-20,
-started at 23:29 UTC at commit 5c39189, with a working tree in which
-cells/capbank.spice carried no estimated wire loads on the bank (40 fF a
-side and 3 fF a unit node). signoff sim reads the cells when it starts, so
-each stage ran on the tree of its own start. The signal-path and readout
-stages ran before commit c8bc365, which changed the pair's test-mode base
-feed and the limiter bias, both off in normal mode. The osc stages started
-after commit 7f0d6d3 and ran on it.
+The record was made by ``make crossings CROSS_JOBS=2``, started on
+2026-12-21 at 03:31 UTC on the cells of commit c218c36 (the only change from
+0499861 was the top level's estimated core wiring, written as a parameter
+with the same value). The sweep over every capacitor code at fast_hot was
+started by hand at 03:55 with the target's own command line, into
+build/crossings/osc_fast_hot_all, and the target was stopped before its own
+copy of that stage. The crossing hot_low_hbt_wcs was added after the design
+review's finding L1 and was run by hand at commit 4f4f9aa, whose cells are
+the same, at ccode 0, 8 and 15 only. Its signal-path and readout stages were
+not run.
 
-The circuit changed after the record was made. Commit 0302c94 cut the
-DAC's fixed branch from 23 to 15 units (and raised the test branch from 58
-to 66), raised the pair's base feed from 157 to 201 kohm, and commit c8bc365
-set the test-mode feed to 28 kohm and the limiter's share to 0.90. The
-figures below are those of the earlier circuit, and the record stands open
-until it is run again on the final one.
-
-The osc stages did not all finish within the time given to the record, and
-the test mode with the RF input shorted and the sweep over every capacitor
-code at fast_hot were started by hand with the target's own command lines,
-in parallel with the target. Section 6 lists every case that was not run.
-The split of the noise figure by the HBT corner (section 3.10) was run
-with the target's own command line at commit 7f0d6d3.
-
-The stages and their output folders are listed below.
+The stages and their output folders are listed below. Every table in
+section 3 was written by ``python3 -m crossings.collect --rst FOLDER`` (with
+``--extra test_offset_pct`` for the osc stages) from these folders. A value
+outside its row's limits is marked missed.
 
 .. list-table:: Stages of the record.
    :header-rows: 1
@@ -146,7 +146,7 @@ The stages and their output folders are listed below.
      - Corners and cases
      - Output
    * - gain, tune, noise
-     - the eight crossings
+     - the eight crossings of the first run
      - build/crossings/signal
    * - noise
      - tt, fast_hot, tt_hbt_wcs, fast_hot_hbt_wcs
@@ -162,827 +162,470 @@ The stages and their output folders are listed below.
      - build/crossings/osc_shorted
    * - osc, RF input open
      - fast_hot, every ccode
-     - build/crossings/osc_fast_hot
+     - build/crossings/osc_fast_hot_all
+   * - osc, RF input open
+     - hot_low_hbt_wcs, ccode 0, 8 and 15
+     - build/crossings/osc_hot_low
 
-``python3 -m crossings.collect build/crossings`` lists every row, value and
-printed figure of these folders.
-
-3 Results at the crossings
---------------------------
+3 Results
+---------
 
 The limits are the specification's, except the divide ratio, tank swing,
 stress peak and DAC headroom, which are the project's own rows in the
-sign-off configuration. A value marked not run had no result when the record
-was closed.
+sign-off configuration. test_offset_pct is the test frequency's offset from
+the normal-mode f0, printed by the osc bench and judged by no row here.
 
-3.1 slow_cold_high
-~~~~~~~~~~~~~~~~~~
+3.1 Signal path
+~~~~~~~~~~~~~~~
 
-The figures at slow_cold_high are given below.
+The gain, tuning and noise figures at the crossings are given below.
 
-.. list-table:: Figures at slow_cold_high.
+.. list-table::
    :header-rows: 1
-   :widths: 34 18 24 24
 
-   * - Figure
-     - Value
-     - Limit
-     - Status
-   * - Peak Sdd21, ccode 8
-     - 15.19 dB
-     - at least 10 dB
-     - met
-   * - Lowest f0
-     - 1.284 GHz
-     - at most 1.45 GHz
-     - met
-   * - Highest f0
-     - 2.070 GHz
-     - at least 1.95 GHz
-     - met
-   * - Band coverage
-     - 100.0 %
-     - at least 100 %
-     - met
-   * - Noise figure, ccode 8
-     - 5.85 dB
-     - at most 7 dB
-     - met
-   * - Divide ratio
-     - 15.999
-     - 15.9 to 16.1
-     - met
-   * - Settling, ccode 0
-     - 24.5 ns
-     - at most 200 ns
-     - met
-   * - Tank swing, ccode 0
-     - 218 mV
-     - 120 to 250 mV
-     - met
-   * - Stress peak, ccode 0
-     - 1.490 V
-     - at most 1.6 V
-     - met
-   * - DAC headroom, ccode 0
-     - 0.349 V
-     - at least 0.1 V
-     - met
-   * - Settling, ccode 15
-     - 42.4 ns
-     - at most 200 ns
-     - met
-   * - Tank swing, ccode 15
-     - 205 mV
-     - 120 to 250 mV
-     - met
-   * - Stress peak, ccode 15
-     - 1.494 V
-     - at most 1.6 V
-     - met
-   * - DAC headroom, ccode 15
-     - 0.330 V
-     - at least 0.1 V
-     - met
+   * - Case
+     - gain (dB)
+     - tune_low (GHz)
+     - tune_high (GHz)
+     - tune_cover (%)
+     - noise (dB)
+   * - fast_hot_iref22_wcs
+     - 13.05
+     - 1.414
+     - 2.245
+     - 100
+     - 7.464 (missed)
+   * - fast_hot_low
+     - 14.74
+     - 1.415
+     - 2.252
+     - 100
+     - 6.463
+   * - ff_passive_wcs
+     - 11.74
+     - 1.28
+     - 2.054
+     - 100
+     - 6.827
+   * - fs
+     - 14.37
+     - 1.343
+     - 2.147
+     - 100
+     - 6.101
+   * - sf
+     - 14.12
+     - 1.343
+     - 2.145
+     - 100
+     - 6.138
+   * - slow_cold_high
+     - 13.88
+     - 1.28
+     - 2.054
+     - 100
+     - 5.539
+   * - slow_cold_iref18_bcs
+     - 12.45
+     - 1.281
+     - 2.059
+     - 100
+     - 5.248
+   * - ss_passive_bcs
+     - 16.11
+     - 1.416
+     - 2.253
+     - 100
+     - 5.609
 
-3.2 fast_hot_low
-~~~~~~~~~~~~~~~~
+The noise figure is split by the HBT corner below, at the locked corners'
+other settings.
 
-The figures at fast_hot_low are given below.
-
-.. list-table:: Figures at fast_hot_low.
+.. list-table::
    :header-rows: 1
-   :widths: 34 18 24 24
 
-   * - Figure
-     - Value
-     - Limit
-     - Status
-   * - Peak Sdd21, ccode 8
-     - 15.94 dB
-     - at least 10 dB
-     - met
-   * - Lowest f0
-     - 1.421 GHz
-     - at most 1.45 GHz
-     - met
-   * - Highest f0
-     - 2.268 GHz
-     - at least 1.95 GHz
-     - met
-   * - Band coverage
-     - 100.0 %
-     - at least 100 %
-     - met
-   * - Noise figure, ccode 8
-     - 6.87 dB
-     - at most 7 dB
-     - met
-   * - Divide ratio
-     - 16.003
-     - 15.9 to 16.1
-     - met
-   * - Settling, ccode 0
-     - 20.7 ns
-     - at most 200 ns
-     - met
-   * - Tank swing, ccode 0
-     - 211 mV
-     - 120 to 250 mV
-     - met
-   * - Stress peak, ccode 0
-     - 1.242 V
-     - at most 1.6 V
-     - met
-   * - DAC headroom, ccode 0
-     - 0.199 V
-     - at least 0.1 V
-     - met
-   * - Settling, ccode 15
-     - 30.6 ns
-     - at most 200 ns
-     - met
-   * - Tank swing, ccode 15
-     - 220 mV
-     - 120 to 250 mV
-     - met
-   * - Stress peak, ccode 15
-     - 1.261 V
-     - at most 1.6 V
-     - met
-   * - DAC headroom, ccode 15
-     - 0.171 V
-     - at least 0.1 V
-     - met
-
-3.3 ff_passive_wcs
-~~~~~~~~~~~~~~~~~~
-
-The figures at ff_passive_wcs are given below.
-
-.. list-table:: Figures at ff_passive_wcs.
-   :header-rows: 1
-   :widths: 34 18 24 24
-
-   * - Figure
-     - Value
-     - Limit
-     - Status
-   * - Peak Sdd21, ccode 8
-     - 12.93 dB
-     - at least 10 dB
-     - met
-   * - Lowest f0
-     - 1.284 GHz
-     - at most 1.45 GHz
-     - met
-   * - Highest f0
-     - 2.070 GHz
-     - at least 1.95 GHz
-     - met
-   * - Band coverage
-     - 100.0 %
-     - at least 100 %
-     - met
-   * - Noise figure, ccode 8
-     - 7.24 dB
-     - at most 7 dB
-     - **missed**
-   * - Divide ratio
-     - 15.999
-     - 15.9 to 16.1
-     - met
-   * - Settling, ccode 0
-     - not run
-     - at most 200 ns
-     - open
-   * - Tank swing, ccode 0
-     - not run
-     - 120 to 250 mV
-     - open
-   * - Stress peak, ccode 0
-     - not run
-     - at most 1.6 V
-     - open
-   * - DAC headroom, ccode 0
-     - not run
-     - at least 0.1 V
-     - open
-   * - Settling, ccode 15
-     - not run
-     - at most 200 ns
-     - open
-   * - Tank swing, ccode 15
-     - not run
-     - 120 to 250 mV
-     - open
-   * - Stress peak, ccode 15
-     - not run
-     - at most 1.6 V
-     - open
-   * - DAC headroom, ccode 15
-     - not run
-     - at least 0.1 V
-     - open
-
-3.4 ss_passive_bcs
-~~~~~~~~~~~~~~~~~~
-
-The figures at ss_passive_bcs are given below.
-
-.. list-table:: Figures at ss_passive_bcs.
-   :header-rows: 1
-   :widths: 34 18 24 24
-
-   * - Figure
-     - Value
-     - Limit
-     - Status
-   * - Peak Sdd21, ccode 8
-     - 17.42 dB
-     - at least 10 dB
-     - met
-   * - Lowest f0
-     - 1.421 GHz
-     - at most 1.45 GHz
-     - met
-   * - Highest f0
-     - 2.269 GHz
-     - at least 1.95 GHz
-     - met
-   * - Band coverage
-     - 100.0 %
-     - at least 100 %
-     - met
-   * - Noise figure, ccode 8
-     - 5.98 dB
-     - at most 7 dB
-     - met
-   * - Divide ratio
-     - 16.003
-     - 15.9 to 16.1
-     - met
-   * - Settling, ccode 0
-     - not run
-     - at most 200 ns
-     - open
-   * - Tank swing, ccode 0
-     - not run
-     - 120 to 250 mV
-     - open
-   * - Stress peak, ccode 0
-     - not run
-     - at most 1.6 V
-     - open
-   * - DAC headroom, ccode 0
-     - not run
-     - at least 0.1 V
-     - open
-   * - Settling, ccode 15
-     - not run
-     - at most 200 ns
-     - open
-   * - Tank swing, ccode 15
-     - not run
-     - 120 to 250 mV
-     - open
-   * - Stress peak, ccode 15
-     - not run
-     - at most 1.6 V
-     - open
-   * - DAC headroom, ccode 15
-     - not run
-     - at least 0.1 V
-     - open
-
-3.5 sf
-~~~~~~
-
-The figures at sf are given below.
-
-.. list-table:: Figures at sf.
-   :header-rows: 1
-   :widths: 34 18 24 24
-
-   * - Figure
-     - Value
-     - Limit
-     - Status
-   * - Peak Sdd21, ccode 8
-     - 15.37 dB
-     - at least 10 dB
-     - met
-   * - Lowest f0
-     - 1.347 GHz
-     - at most 1.45 GHz
-     - met
-   * - Highest f0
-     - 2.161 GHz
-     - at least 1.95 GHz
-     - met
-   * - Band coverage
-     - 100.0 %
-     - at least 100 %
-     - met
-   * - Noise figure, ccode 8
-     - 6.51 dB
-     - at most 7 dB
-     - met
-   * - Divide ratio
-     - 16.002
-     - 15.9 to 16.1
-     - met
-   * - Settling, ccode 0
-     - not run
-     - at most 200 ns
-     - open
-   * - Tank swing, ccode 0
-     - not run
-     - 120 to 250 mV
-     - open
-   * - Stress peak, ccode 0
-     - not run
-     - at most 1.6 V
-     - open
-   * - DAC headroom, ccode 0
-     - not run
-     - at least 0.1 V
-     - open
-   * - Settling, ccode 15
-     - not run
-     - at most 200 ns
-     - open
-   * - Tank swing, ccode 15
-     - not run
-     - 120 to 250 mV
-     - open
-   * - Stress peak, ccode 15
-     - not run
-     - at most 1.6 V
-     - open
-   * - DAC headroom, ccode 15
-     - not run
-     - at least 0.1 V
-     - open
-
-3.6 fs
-~~~~~~
-
-The figures at fs are given below.
-
-.. list-table:: Figures at fs.
-   :header-rows: 1
-   :widths: 34 18 24 24
-
-   * - Figure
-     - Value
-     - Limit
-     - Status
-   * - Peak Sdd21, ccode 8
-     - 15.66 dB
-     - at least 10 dB
-     - met
-   * - Lowest f0
-     - 1.348 GHz
-     - at most 1.45 GHz
-     - met
-   * - Highest f0
-     - 2.163 GHz
-     - at least 1.95 GHz
-     - met
-   * - Band coverage
-     - 100.0 %
-     - at least 100 %
-     - met
-   * - Noise figure, ccode 8
-     - 6.48 dB
-     - at most 7 dB
-     - met
-   * - Divide ratio
-     - 16.001
-     - 15.9 to 16.1
-     - met
-   * - Settling, ccode 0
-     - not run
-     - at most 200 ns
-     - open
-   * - Tank swing, ccode 0
-     - not run
-     - 120 to 250 mV
-     - open
-   * - Stress peak, ccode 0
-     - not run
-     - at most 1.6 V
-     - open
-   * - DAC headroom, ccode 0
-     - not run
-     - at least 0.1 V
-     - open
-   * - Settling, ccode 15
-     - not run
-     - at most 200 ns
-     - open
-   * - Tank swing, ccode 15
-     - not run
-     - 120 to 250 mV
-     - open
-   * - Stress peak, ccode 15
-     - not run
-     - at most 1.6 V
-     - open
-   * - DAC headroom, ccode 15
-     - not run
-     - at least 0.1 V
-     - open
-
-3.7 fast_hot_iref22_wcs
-~~~~~~~~~~~~~~~~~~~~~~~
-
-The figures at fast_hot_iref22_wcs are given below.
-
-.. list-table:: Figures at fast_hot_iref22_wcs.
-   :header-rows: 1
-   :widths: 34 18 24 24
-
-   * - Figure
-     - Value
-     - Limit
-     - Status
-   * - Peak Sdd21, ccode 8
-     - 14.09 dB
-     - at least 10 dB
-     - met
-   * - Lowest f0
-     - 1.420 GHz
-     - at most 1.45 GHz
-     - met
-   * - Highest f0
-     - 2.263 GHz
-     - at least 1.95 GHz
-     - met
-   * - Band coverage
-     - 100.0 %
-     - at least 100 %
-     - met
-   * - Noise figure, ccode 8
-     - 8.01 dB
-     - at most 7 dB
-     - **missed**
-   * - Divide ratio
-     - 16.000
-     - 15.9 to 16.1
-     - met
-   * - Settling, ccode 0
-     - not run
-     - at most 200 ns
-     - open
-   * - Tank swing, ccode 0
-     - not run
-     - 120 to 250 mV
-     - open
-   * - Stress peak, ccode 0
-     - not run
-     - at most 1.6 V
-     - open
-   * - DAC headroom, ccode 0
-     - not run
-     - at least 0.1 V
-     - open
-   * - Settling, ccode 15
-     - not run
-     - at most 200 ns
-     - open
-   * - Tank swing, ccode 15
-     - not run
-     - 120 to 250 mV
-     - open
-   * - Stress peak, ccode 15
-     - not run
-     - at most 1.6 V
-     - open
-   * - DAC headroom, ccode 15
-     - not run
-     - at least 0.1 V
-     - open
-
-3.8 slow_cold_iref18_bcs
-~~~~~~~~~~~~~~~~~~~~~~~~
-
-The figures at slow_cold_iref18_bcs are given below.
-
-.. list-table:: Figures at slow_cold_iref18_bcs.
-   :header-rows: 1
-   :widths: 34 18 24 24
-
-   * - Figure
-     - Value
-     - Limit
-     - Status
-   * - Peak Sdd21, ccode 8
-     - 13.69 dB
-     - at least 10 dB
-     - met
-   * - Lowest f0
-     - 1.285 GHz
-     - at most 1.45 GHz
-     - met
-   * - Highest f0
-     - 2.074 GHz
-     - at least 1.95 GHz
-     - met
-   * - Band coverage
-     - 100.0 %
-     - at least 100 %
-     - met
-   * - Noise figure, ccode 8
-     - 5.53 dB
-     - at most 7 dB
-     - met
-   * - Divide ratio
-     - 16.010
-     - 15.9 to 16.1
-     - met
-   * - Settling, ccode 0
-     - not run
-     - at most 200 ns
-     - open
-   * - Tank swing, ccode 0
-     - not run
-     - 120 to 250 mV
-     - open
-   * - Stress peak, ccode 0
-     - not run
-     - at most 1.6 V
-     - open
-   * - DAC headroom, ccode 0
-     - not run
-     - at least 0.1 V
-     - open
-   * - Settling, ccode 15
-     - not run
-     - at most 200 ns
-     - open
-   * - Tank swing, ccode 15
-     - not run
-     - 120 to 250 mV
-     - open
-   * - Stress peak, ccode 15
-     - not run
-     - at most 1.6 V
-     - open
-   * - DAC headroom, ccode 15
-     - not run
-     - at least 0.1 V
-     - open
-
-3.9 slow_cold_mim_bcs
-~~~~~~~~~~~~~~~~~~~~~
-
-The divider alone runs at this crossing, with the result below.
-
-.. list-table:: Divider at slow_cold_mim_bcs.
-   :header-rows: 1
-   :widths: 34 18 24 24
-
-   * - Figure
-     - Value
-     - Limit
-     - Status
-   * - Divide ratio
-     - 16.011
-     - 15.9 to 16.1
-     - met
-
-3.10 Noise figure against the HBT corner
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The noise bench was run once more with the HBT corner alone moved to wcs, at commit 7f0d6d3. The results are given below.
-
-.. list-table:: Noise figure at ccode 8 against the HBT corner.
-   :header-rows: 1
-   :widths: 34 18 24 24
-
-   * - Corner
-     - Noise figure
-     - Limit
-     - Status
-   * - tt
-     - 6.54 dB
-     - at most 7 dB
-     - met
-   * - tt_hbt_wcs
-     - 7.16 dB
-     - at most 7 dB
-     - **missed**
+   * - Case
+     - noise (dB)
    * - fast_hot
-     - 7.31 dB
-     - at most 7 dB
-     - **missed**
+     - 6.744
    * - fast_hot_hbt_wcs
-     - 8.70 dB
-     - at most 7 dB
-     - **missed**
+     - 8.041 (missed)
+   * - tt
+     - 6.115
+   * - tt_hbt_wcs
+     - 6.702
 
-4 Test mode with the RF input shorted
--------------------------------------
+3.2 Divider
+~~~~~~~~~~~
 
-The test mode was run with the RF input shorted (1 mohm a side) at the
-locked corners, on the osc bench with its rsource parameter set. The
-results are given below.
+The readout's division ratio from a 60 mV sine at 2.3 GHz is given below.
 
-.. list-table:: Test mode with the RF input shorted.
+.. list-table::
    :header-rows: 1
-   :widths: 16 21 21 21 21
 
-   * - Corner, code
-     - Settling (at most 200 ns)
-     - Tank swing (120 to 250 mV)
-     - Stress peak (at most 1.6 V)
-     - DAC headroom (at least 0.1 V)
-   * - fast_hot ccode 0
-     - 14.1 ns, met
-     - 230 mV, met
-     - 1.560 V, met
-     - 0.409 V, met
-   * - fast_hot ccode 8
-     - 19.9 ns, met
-     - 240 mV, met
-     - 1.506 V, met
-     - 0.379 V, met
-   * - fast_hot ccode 15
-     - 33.7 ns, met
-     - 255 mV, **missed**
-     - 1.524 V, met
-     - 0.371 V, met
-   * - slow_cold ccode 0
-     - 29.6 ns, met
-     - 196 mV, met
-     - 1.231 V, met
-     - 0.132 V, met
-   * - slow_cold ccode 8
-     - not run
-     - not run
-     - not run
-     - not run
-   * - slow_cold ccode 15
-     - 79.7 ns, met
-     - 162 mV, met
-     - 1.222 V, met
-     - 0.121 V, met
-   * - tt ccode 0
-     - not run
-     - not run
-     - not run
-     - not run
-   * - tt ccode 8
-     - not run
-     - not run
-     - not run
-     - not run
-   * - tt ccode 15
-     - not run
-     - not run
-     - not run
-     - not run
+   * - Case
+     - readout_divide
+   * - fast_hot_iref22_wcs
+     - 16
+   * - fast_hot_low
+     - 16
+   * - ff_passive_wcs
+     - 16
+   * - fs
+     - 16
+   * - sf
+     - 16
+   * - slow_cold_high
+     - 16
+   * - slow_cold_iref18_bcs
+     - 16.01
+   * - slow_cold_mim_bcs
+     - 16.01
+   * - ss_passive_bcs
+     - 16
 
-At fast_hot ccode 15 the settled swing is 255 mV a side, above the 250 mV
-of the project's swing row (which holds the open input). Every other
-finished case meets the rows.
+3.3 Test mode at the crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-5 Test mode at every capacitor code at fast_hot
------------------------------------------------
+The osc bench at the crossings, RF input open, is given below.
 
-The osc bench was run at fast_hot over the capacitor codes in order from
-ccode 0, to look for a raised collector peak at middle codes. The results
-are given below.
-
-.. list-table:: Test mode at fast_hot, RF input open.
+.. list-table::
    :header-rows: 1
-   :widths: 16 21 21 21 21
 
-   * - ccode
-     - Settling (at most 200 ns)
-     - Tank swing (120 to 250 mV)
-     - Stress peak (at most 1.6 V)
-     - DAC headroom (at least 0.1 V)
-   * - 0
-     - 18.1 ns, met
-     - 229 mV, met
-     - 1.508 V, met
-     - 0.409 V, met
-   * - 1
-     - 18.5 ns, met
-     - 233 mV, met
-     - 1.506 V, met
-     - 0.405 V, met
-   * - 2
-     - not run
-     - not run
-     - not run
-     - not run
-   * - 3
-     - 19.0 ns, met
-     - 241 mV, met
-     - 1.505 V, met
-     - 0.398 V, met
-   * - 4
-     - not run
-     - not run
-     - not run
-     - not run
-   * - 5
-     - not run
-     - not run
-     - not run
-     - not run
-   * - 6
-     - not run
-     - not run
-     - not run
-     - not run
-   * - 7
-     - not run
-     - not run
-     - not run
-     - not run
-   * - 8
-     - not run
-     - not run
-     - not run
-     - not run
-   * - 9
-     - not run
-     - not run
-     - not run
-     - not run
-   * - 10
-     - not run
-     - not run
-     - not run
-     - not run
-   * - 11
-     - not run
-     - not run
-     - not run
-     - not run
-   * - 12
-     - not run
-     - not run
-     - not run
-     - not run
-   * - 13
-     - not run
-     - not run
-     - not run
-     - not run
-   * - 14
-     - not run
-     - not run
-     - not run
-     - not run
-   * - 15
-     - not run
-     - not run
-     - not run
-     - not run
+   * - Case
+     - settle (ns)
+     - test_stress (V)
+     - test_swing (mV)
+     - dac_headroom_test (V)
+     - test_offset_pct
+   * - fast_hot_iref22_wcs ccode=0
+     - 25.42
+     - 1.464
+     - 178.9
+     - 0.3341
+     - -0.00695
+   * - fast_hot_iref22_wcs ccode=15
+     - 87.8
+     - 1.425
+     - 115.1 (missed)
+     - 0.148
+     - 1.22
+   * - fast_hot_low ccode=0
+     - 23.09
+     - 1.233
+     - 197.5
+     - 0.191
+     - -0.642
+   * - fast_hot_low ccode=15
+     - 32.88
+     - 1.25
+     - 204.6
+     - 0.1668
+     - 0.225
+   * - ff_passive_wcs ccode=0
+     - 27.39
+     - 1.355
+     - 201.9
+     - 0.2481
+     - -0.329
+   * - ff_passive_wcs ccode=15
+     - 60.91
+     - 1.354
+     - 175.5
+     - 0.184
+     - 0.682
+   * - fs ccode=0
+     - 24.61
+     - 1.356
+     - 206.3
+     - 0.2614
+     - -0.472
+   * - fs ccode=15
+     - 36.84
+     - 1.375
+     - 208
+     - 0.2348
+     - 0.434
+   * - sf ccode=0
+     - 25.08
+     - 1.357
+     - 207.1
+     - 0.2636
+     - -0.551
+   * - sf ccode=15
+     - 36.85
+     - 1.37
+     - 201.8
+     - 0.2417
+     - 0.459
+   * - slow_cold_high ccode=0
+     - 27.1
+     - 1.475
+     - 208.4
+     - 0.3446
+     - -0.598
+   * - slow_cold_high ccode=15
+     - 46.43
+     - 1.486
+     - 194.6
+     - 0.3276
+     - 0.00763
+   * - slow_cold_iref18_bcs ccode=0
+     - 31.2
+     - 1.256
+     - 244.6
+     - 0.15
+     - -1.02
+   * - slow_cold_iref18_bcs ccode=15
+     - 45.54
+     - 1.252
+     - 216.5
+     - 0.1425
+     - -0.417
+   * - ss_passive_bcs ccode=0
+     - 22.43
+     - 1.359
+     - 212.1
+     - 0.2732
+     - -0.808
+   * - ss_passive_bcs ccode=15
+     - 26.78
+     - 1.383
+     - 228.3
+     - 0.2539
+     - -0.143
 
-Only ccode 0, 1 and 3 finished, and all three meet the rows with collector
-and switch peaks near 1.51 V. The middle codes, where a common-mode
-resonance near 2 f0 was suspected, are not covered yet.
+The osc bench at hot_low_hbt_wcs is given below.
 
-6 Misses and open cases
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - settle (ns)
+     - test_stress (V)
+     - test_swing (mV)
+     - dac_headroom_test (V)
+     - test_offset_pct
+   * - hot_low_hbt_wcs ccode=0
+     - 39.91
+     - 1.21
+     - 157.5
+     - 0.1628
+     - -0.0177
+   * - hot_low_hbt_wcs ccode=8
+     - 104.6
+     - 1.183
+     - 112.9 (missed)
+     - 0.1167
+     - 0.731
+   * - hot_low_hbt_wcs ccode=15
+     - 265 (missed)
+     - 1.144
+     - 67.43 (missed)
+     - 0.07818 (missed)
+     - 0.884
+
+3.4 Test mode with the RF input shorted
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The osc bench with 1 mohm a side on the RF input is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - settle (ns)
+     - test_stress (V)
+     - test_swing (mV)
+     - dac_headroom_test (V)
+     - test_offset_pct
+   * - fast_hot ccode=0 rsource=0.001
+     - 16.47
+     - 1.527
+     - 217.8
+     - 0.3991
+     - -0.608
+   * - fast_hot ccode=8 rsource=0.001
+     - 20.55
+     - 1.497
+     - 226.1
+     - 0.3722
+     - 0.135
+   * - fast_hot ccode=15 rsource=0.001
+     - 33.88
+     - 1.512
+     - 238.3
+     - 0.3658
+     - 0.567
+   * - slow_cold ccode=0 rsource=0.001
+     - 32.73
+     - 1.225
+     - 186.4
+     - 0.128
+     - -0.63
+   * - slow_cold ccode=8 rsource=0.001
+     - 69.36
+     - 1.213
+     - 155.4
+     - 0.1158
+     - -0.106
+   * - slow_cold ccode=15 rsource=0.001
+     - 91.73
+     - 1.214
+     - 151.3
+     - 0.1182
+     - -0.123
+   * - tt ccode=0 rsource=0.001
+     - 20.87
+     - 1.37
+     - 208.2
+     - 0.2624
+     - -0.554
+   * - tt ccode=8 rsource=0.001
+     - 27.01
+     - 1.363
+     - 200.8
+     - 0.2414
+     - -0.00989
+   * - tt ccode=15 rsource=0.001
+     - 30.15
+     - 1.373
+     - 205.8
+     - 0.2382
+     - 0.434
+
+3.5 Test mode at every capacitor code at fast_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The osc bench at fast_hot over every capacitor code is given below. The
+collector and bank-switch peak stays between 1.489 and 1.512 V, so no
+common-mode resonance near 2 f0 raises it at the middle codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - settle (ns)
+     - test_stress (V)
+     - test_swing (mV)
+     - dac_headroom_test (V)
+     - test_offset_pct
+   * - fast_hot ccode=0
+     - 18.69
+     - 1.489
+     - 216.4
+     - 0.3991
+     - -0.568
+   * - fast_hot ccode=1
+     - 19.1
+     - 1.489
+     - 220.1
+     - 0.3962
+     - -0.587
+   * - fast_hot ccode=2
+     - 19.41
+     - 1.489
+     - 224.6
+     - 0.3926
+     - -0.436
+   * - fast_hot ccode=3
+     - 20.16
+     - 1.492
+     - 228.8
+     - 0.3902
+     - -0.22
+   * - fast_hot ccode=4
+     - 20.35
+     - 1.491
+     - 225.1
+     - 0.3836
+     - -0.287
+   * - fast_hot ccode=5
+     - 20.49
+     - 1.495
+     - 229.4
+     - 0.3819
+     - -0.246
+   * - fast_hot ccode=6
+     - 21.12
+     - 1.499
+     - 232.9
+     - 0.3795
+     - -0.13
+   * - fast_hot ccode=7
+     - 21.16
+     - 1.503
+     - 236.9
+     - 0.3781
+     - 0.00764
+   * - fast_hot ccode=8
+     - 21.75
+     - 1.496
+     - 225.3
+     - 0.3722
+     - 0.151
+   * - fast_hot ccode=9
+     - 21.7
+     - 1.5
+     - 229.3
+     - 0.3718
+     - 0.209
+   * - fast_hot ccode=10
+     - 22.23
+     - 1.504
+     - 232.6
+     - 0.3706
+     - 0.171
+   * - fast_hot ccode=11
+     - 22.11
+     - 1.507
+     - 235.7
+     - 0.3703
+     - 0.323
+   * - fast_hot ccode=12
+     - 23.26
+     - 1.503
+     - 229.4
+     - 0.3667
+     - 0.344
+   * - fast_hot ccode=13
+     - 24.43
+     - 1.506
+     - 232.3
+     - 0.3666
+     - 0.507
+   * - fast_hot ccode=14
+     - 24.24
+     - 1.509
+     - 235.2
+     - 0.3659
+     - 0.477
+   * - fast_hot ccode=15
+     - 25.42
+     - 1.512
+     - 237.6
+     - 0.3658
+     - 0.578
+
+4 Misses and open cases
 -----------------------
 
-The following rows miss at a crossing.
+Every row holds at the crossings except the cases below, which stand in the
+pending list.
 
-- Noise figure at fast_hot_iref22_wcs (8.01 dB) and ff_passive_wcs
-  (7.24 dB), against 7 dB. Both take the HBT at its wcs corner at 27 C or
-  above. The split in section 3.10 shows that the HBT corner alone moves the
-  figure by +0.6 dB at tt and +1.4 dB at fast_hot, and that the locked
-  fast_hot corner misses as well at commit 7f0d6d3 (7.31 dB). The locked
-  corners pair the wcs HBT only with -40 C, where the thermal noise is
-  lowest. The cause inside the HBT (base resistance or beta) was not
-  separated.
-- Tank swing at fast_hot ccode 15 with the RF input shorted (255 mV a
-  side, against 250 mV).
+* Noise figure with the HBT's wcs corner when hot: 7.46 dB at
+  fast_hot_iref22_wcs and 8.04 dB at fast_hot with wcs HBTs, against 7 dB.
+  The locked corners pair heat with bcs HBTs. No fix was made (noise_hbt_wcs).
+* Test mode when hot with slow HBTs (design review L1 and L2): at
+  hot_low_hbt_wcs the oscillation settles only at 265 ns with 67 mV a side
+  and 0.078 V of DAC headroom at ccode 15, and gives 113 mV a side at
+  ccode 8. At fast_hot_iref22_wcs the swing is 115 mV a side at ccode 15.
+  One attempt is recorded in doc/failures/test_start_hot_hbt_wcs.rst
+  (test_start_hot_hbt_wcs).
 
-The following cases were not run within the time given to the record, and
-stand open:
+The shorted RF input now keeps the swing within the window at every locked
+corner (238 mV at fast_hot ccode 15), where the earlier circuit gave 255 mV.
 
-- osc at ff_passive_wcs, ccode 0.
-- osc at ff_passive_wcs, ccode 15.
-- osc at ss_passive_bcs, ccode 0.
-- osc at ss_passive_bcs, ccode 15.
-- osc at sf, ccode 0.
-- osc at sf, ccode 15.
-- osc at fs, ccode 0.
-- osc at fs, ccode 15.
-- osc at fast_hot_iref22_wcs, ccode 0.
-- osc at fast_hot_iref22_wcs, ccode 15.
-- osc at slow_cold_iref18_bcs, ccode 0.
-- osc at slow_cold_iref18_bcs, ccode 15.
-- osc with the RF input shorted at slow_cold, ccode 8.
-- osc with the RF input shorted at tt, ccode 0.
-- osc with the RF input shorted at tt, ccode 8.
-- osc with the RF input shorted at tt, ccode 15.
-- osc at fast_hot, ccode 2, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14 and 15.
+Not run: the signal-path and readout stages at hot_low_hbt_wcs, its
+ccodes other than 0, 8 and 15, the crossings with a 50 ohm or shorted RF
+input, and the ring and recover benches at any crossing.

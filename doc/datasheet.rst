@@ -292,8 +292,8 @@ sign-off corners.
      - 0.998
 
 The factors were set from osc runs at tt, slow_cold and fast_hot, with the
-RF input open and shorted, at commit 0992e47 (``make crossings`` and the
-sweep over every ccode at fast_hot). Those runs take a 20 ps step, which
+RF input open and shorted, on the cells of commit c218c36 (the crossing
+record, doc/crossings.rst, sections 3.4 and 3.5). Those runs take a 20 ps step, which
 reads the period up to 0.4 % long at 2.2 GHz, so the factors carry that
 error too. The row readout_error of section 5 holds the corrected test
 frequency within 1 % of f0 at ccode 0, 8 and 15 at every corner. At the
@@ -377,6 +377,28 @@ netgen LVS, and its RC extraction is simulated in the rows marked extracted.
 10 Open items and limitations
 =============================
 
-.. open begin
+The items below are not met or not built. Each stands in signoff/pending,
+which CI prints, with its reason.
 
-.. open end
+* The rows of the whole circuit in section 5 are judged on the schematic
+  core, with the bank's wiring estimated. Only the gain row is judged
+  around the extracted core as well (gain_extracted), because one operating
+  point of the extraction takes about 100 s. On the extraction f0 sits
+  about 3 % lower at ccode 8 than on the schematic.
+* The loaded-Q stretch row is unmet, because Q code 15 is bounded by the
+  start current with the RF input shorted and lna_out is not neutralised.
+* The IIP3 stretch row is unmet on the model (-16.06 dBm) and on the
+  transistors (-15.51 dBm at -40 dBm a tone, doc/iip3.rst), against
+  -15 dBm.
+* At 85 C with wcs HBTs, corners that the sign-off corners never make, the
+  test mode starts late or holds too small a swing at ccode 8 and 15, and the
+  noise figure reaches 7.46 to 8.04 dB (doc/crossings.rst, section 4).
+  Production test at those conditions is not supported until this is fixed.
+* The model's test frequency sits 0.1 to 0.2 % above its f0, where the
+  transistors' lies between -0.6 and +0.6 % of f0, because the model has no
+  common-mode network near 2 f0.
+* The ringdown over mismatch at Q code 15 was recorded on an earlier circuit
+  (doc/mismatch_q15.rst).
+* The readout co-simulation of a full 128-cycle window, transistors with
+  fcount in Icarus, is a recorded make target (``make readout-cosim``).
+

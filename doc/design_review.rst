@@ -291,9 +291,10 @@ those reviews, and were then reviewed on their own by hand calculation and
        keep 0.078 V and the oscillation does not start within 200 ns. The
        locked corners never pair heat with wcs HBTs.
      - critical
-     - Not fixed. A test-mode feed of 7 kohm with 8 um switches made it
-       worse (73 mV a side, settling at 250 ns, 0.078 V of headroom), and
-       its switches broke the core's DRC; note
+     - Not fixed. A test-mode feed of 7 kohm with 8 um switches changed
+       little (73 mV a side, settling at 250 ns, 0.078 V of headroom),
+       lowered L2's swing to 89 mV, and its switches broke the core's DRC;
+       note
        ``failures/test_start_hot_hbt_wcs.rst``. The case is a corner of
        doc/crossings.rst.
      - crossing hot_low_hbt_wcs; test_start_hot_hbt_wcs in the pending list

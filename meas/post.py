@@ -11,7 +11,7 @@ import numpy as np
 from meas import peak, readout, sparams, stability, stress, timing
 from meas.coverage import coverage
 from meas.sparams import db
-from meas.wrdata import MeasError, read
+from meas.wrdata import MeasError, emit, read
 
 CODES       = range(16)
 TARGET      = (1.45e9, 1.95e9)   # tuning range to cover
@@ -316,17 +316,7 @@ def parser():
 
 def main(argv=None):
     args = parser().parse_args(argv)
-    try:
-        figures = args.run(args)
-        for name, value in figures.items():
-            if not np.isfinite(value):
-                raise MeasError(f"{name} is {value}")
-    except MeasError as error:
-        print(f"meas.post {args.kind}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return emit(f"meas.post {args.kind}", lambda: args.run(args))
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 # wrdata.py  reader for ngspice wrdata files
 # ============================================================================
 
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -57,3 +58,47 @@ def read(path, scale, vectors, complex_values=False):
     if complex_values:
         return data[:, 0], data[:, 1::2] + 1j * data[:, 2::2]
     return data[:, 0], data[:, 1:]
+
+
+def read_values(path, names):
+    """Positive named values that a deck wrote, one 'name value' a line,
+    each of names exactly once."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasError(f"{path}: cannot read ({error.strerror})") from None
+    values = {}
+    for number, line in enumerate(lines, start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2 or fields[0] not in names or fields[0] in values:
+            raise MeasError(f"{path}:{number}: '{line.strip()}' is not one "
+                            f"of {', '.join(names)} with a value")
+        try:
+            values[fields[0]] = float(fields[1])
+        except ValueError:
+            raise MeasError(f"{path}:{number}: not a number") from None
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasError(f"{path}: no {', '.join(missing)}")
+    bad = [name for name in names if not (np.isfinite(values[name]) and values[name] > 0)]
+    if bad:
+        raise MeasError(f"{path}: {', '.join(bad)} not a positive number")
+    return values
+
+
+def emit(label, compute, errors=(MeasError,)):
+    """Print the figures that compute returns, one 'name = number' a line,
+    or the error under label; return the exit status."""
+    try:
+        figures = compute()
+        for name, value in figures.items():
+            if not np.isfinite(value):
+                raise MeasError(f"{name} is {value}")
+    except errors as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0

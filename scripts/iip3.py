@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from charac import tones                     # noqa: E402
 from charac.spice import SimError            # noqa: E402
-from meas.wrdata import MeasError, read      # noqa: E402
+from meas.wrdata import MeasError, emit, read, read_values  # noqa: E402
 
 SOURCE_OHMS = 100.0     # differential source
 LOAD_OHMS   = 100.0     # differential load
@@ -34,28 +34,7 @@ LEVELS = ("low", "high")
 # ---------------------------------------------------------------- inputs
 def setup(path):
     """Named values that the deck wrote, one 'name value' a line."""
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise MeasError(f"{path}: cannot read ({error.strerror})") from None
-    values = {}
-    for number, line in enumerate(lines, start=1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2 or fields[0] not in SETUP or fields[0] in values:
-            raise MeasError(f"{path}:{number}: '{line.strip()}' is not one "
-                            f"of {', '.join(SETUP)} with a value")
-        try:
-            values[fields[0]] = float(fields[1])
-        except ValueError:
-            raise MeasError(f"{path}:{number}: not a number") from None
-    missing = [name for name in SETUP if name not in values]
-    if missing:
-        raise MeasError(f"{path}: no {', '.join(missing)}")
-    bad = [name for name in SETUP if not (np.isfinite(values[name]) and values[name] > 0)]
-    if bad:
-        raise MeasError(f"{path}: {', '.join(bad)} not a positive number")
+    values = read_values(path, SETUP)
     if values["f2"] <= values["f1"]:
         raise MeasError(f"{path}: f2 is not above f1")
     return values
@@ -161,17 +140,7 @@ def main(argv=None):
     parser.add_argument("--dir", type=Path, required=True,
                         help="folder with iip3.txt, iip3_low.dat and iip3_high.dat")
     args = parser.parse_args(argv)
-    try:
-        figures = measure(args.dir)
-        for name, value in figures.items():
-            if not np.isfinite(value):
-                raise MeasError(f"{name} is {value}")
-    except (MeasError, SimError, ValueError) as error:
-        print(f"iip3: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return emit("iip3", lambda: measure(args.dir), errors=(MeasError, SimError, ValueError))
 
 
 if __name__ == "__main__":

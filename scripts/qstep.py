@@ -13,7 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from meas import timing                      # noqa: E402
-from meas.wrdata import MeasError, read      # noqa: E402
+from meas.wrdata import MeasError, emit, read, read_values  # noqa: E402
 
 CURRENT_BAND = 0.01     # relative, stage currents
 ENVELOPE_DB  = 1.0      # settling band of the output envelope
@@ -38,28 +38,7 @@ SETUP    = ["f0", "tone", "step", "back", "gain_from", "gain_to"]
 # ---------------------------------------------------------------- inputs
 def setup(path):
     """Named values that the deck wrote, one 'name value' a line."""
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise MeasError(f"{path}: cannot read ({error.strerror})") from None
-    values = {}
-    for number, line in enumerate(lines, start=1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2 or fields[0] not in SETUP or fields[0] in values:
-            raise MeasError(f"{path}:{number}: '{line.strip()}' is not one "
-                            f"of {', '.join(SETUP)} with a value")
-        try:
-            values[fields[0]] = float(fields[1])
-        except ValueError:
-            raise MeasError(f"{path}:{number}: not a number") from None
-    missing = [name for name in SETUP if name not in values]
-    if missing:
-        raise MeasError(f"{path}: no {', '.join(missing)}")
-    bad = [name for name in SETUP if not (np.isfinite(values[name]) and values[name] > 0)]
-    if bad:
-        raise MeasError(f"{path}: {', '.join(bad)} not a positive number")
+    values = read_values(path, SETUP)
     if values["back"] <= values["step"]:
         raise MeasError(f"{path}: the step back comes before the step")
     return values
@@ -196,17 +175,7 @@ def main(argv=None):
     parser.add_argument("--dir", type=Path, required=True,
                         help="folder with qstep.dat and qstep.txt")
     args = parser.parse_args(argv)
-    try:
-        figures = measure(args.dir)
-        for name, value in figures.items():
-            if not np.isfinite(value):
-                raise MeasError(f"{name} is {value}")
-    except MeasError as error:
-        print(f"qstep: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return emit("qstep", lambda: measure(args.dir), errors=(MeasError,))
 
 
 if __name__ == "__main__":
