@@ -170,29 +170,31 @@ def sine_control(stem, amps, freq, probes, settings=()):
     return control(body)
 
 
-def input_sine_deck(corner, freq):
-    sources = ["Vip    inp   0     dc 0 sin(0 {amp} {freq})",
-               "Vin    inn   0     dc 0 sin(0 {-amp} {freq})",
-               "Vtp    tp    0     dc {vdd}",
-               "Vtn    tn    0     dc {vdd}"]
-    params = {"ccode": 8, "qcode": 8, "test": 0, "amp": INPUT_AMPS[0],
+def stage_sine_deck(corner, freq, block, sources, amps, probes):
+    params = {"ccode": 8, "qcode": 8, "test": 0, "amp": amps[0],
               "freq": f"{freq:.6g}"}
-    return fixture(corner, "input", params) + STAGE_OPTIONS + \
+    return fixture(corner, block, params) + STAGE_OPTIONS + \
         "\n".join(sources) + "\n" + \
-        sine_control("input_sine", INPUT_AMPS, freq, ["i(vtp)", "i(vtn)"])
+        sine_control(f"{block}_sine", amps, freq, probes)
+
+
+def input_sine_deck(corner, freq):
+    return stage_sine_deck(corner, freq, "input",
+                           ["Vip    inp   0     dc 0 sin(0 {amp} {freq})",
+                            "Vin    inn   0     dc 0 sin(0 {-amp} {freq})",
+                            "Vtp    tp    0     dc {vdd}",
+                            "Vtn    tn    0     dc {vdd}"],
+                           INPUT_AMPS, ["i(vtp)", "i(vtn)"])
 
 
 def output_sine_deck(corner, freq):
-    sources = [*TANK_SINE,
-               "Vop    xop   0     dc 0",
-               "Von    xon   0     dc 0",
-               "Cop    xop   outp  1u",
-               "Con    xon   outn  1u"]
-    params = {"ccode": 8, "qcode": 8, "test": 0, "amp": OUTPUT_AMPS[0],
-              "freq": f"{freq:.6g}"}
-    return fixture(corner, "output", params) + STAGE_OPTIONS + \
-        "\n".join(sources) + "\n" + \
-        sine_control("output_sine", OUTPUT_AMPS, freq, ["i(vop)", "i(von)"])
+    return stage_sine_deck(corner, freq, "output",
+                           [*TANK_SINE,
+                            "Vop    xop   0     dc 0",
+                            "Von    xon   0     dc 0",
+                            "Cop    xop   outp  1u",
+                            "Con    xon   outn  1u"],
+                           OUTPUT_AMPS, ["i(vop)", "i(von)"])
 
 
 def pair_sine_deck(corner, freq, test, ccode, amps):

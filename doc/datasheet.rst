@@ -21,13 +21,13 @@ The main features are listed below.
 
 * Differential gain of 10 dB or more at every corner, noise figure of 7 dB
   or less, both at ccode 8 and the default Q code.
-* f0 from 1.42 to 2.05 GHz over the 16 capacitor codes at the worst corners.
+* f0 covers 1.45 to 1.95 GHz at every corner over the 16 capacitor codes.
 * Loaded Q set by a 4-bit code, stable (mu above 1 from 0.1 to 10 GHz) up to
   Q code 15.
 * 100 ohm differential input and back-terminated 100 ohm differential output.
-* Test-mode readout of f0 in 2.5 MHz steps, settled within 200 ns of the test
-  pin's edge.
-* 1.08 to 1.32 V supply, -40 to 85 C, 14 mW at most.
+* Test-mode oscillation settled within 200 ns of the test pin's edge, and f0
+  read as a code of 2.5 MHz a step.
+* 1.08 to 1.32 V supply, -40 to 85 C, 14 mW at tt and Q code 15.
 
 2 Block diagram
 ===============
@@ -292,14 +292,15 @@ sign-off corners.
      - 0.998
 
 The factors were set from osc runs at tt, slow_cold and fast_hot, with the
-RF input open and shorted, on the cells of commit c218c36 (the crossing
-record, doc/crossings.rst, sections 3.4 and 3.5). Those runs take a 20 ps step, which
-reads the period up to 0.4 % long at 2.2 GHz, so the factors carry that
-error too. The row readout_error of section 5 holds the corrected test
+RF input open and shorted, on the cells of commit c218c36 (Corner
+crossings, sections 3.4 and 3.5). Those runs take a 20 ps step, which reads
+the period up to 0.4 % long at 2.2 GHz, so the factors carry that error
+too. The row readout_error of section 5 holds the corrected test
 frequency within 1 % of f0 at ccode 0, 8 and 15 at every corner. At the
 crossings the worst test frequency sat 1.22 % above f0 at ccode 15
 (fast_hot_iref22_wcs), 1.02 % after the correction.
 
+.. cosim result
 
 8 Behavioural model
 ===================
@@ -388,17 +389,17 @@ which CI prints, with its reason.
 * The loaded-Q stretch row is unmet, because Q code 15 is bounded by the
   start current with the RF input shorted and lna_out is not neutralised.
 * The IIP3 stretch row is unmet on the model (-16.06 dBm) and on the
-  transistors (-15.51 dBm at -40 dBm a tone, doc/iip3.rst), against
+  transistors (-15.51 dBm at -40 dBm a tone, ``make iip3-transistor``), against
   -15 dBm.
 * At 85 C with wcs HBTs, corners that the sign-off corners never make, the
   test mode starts late or holds too small a swing at ccode 8 and 15, and the
-  noise figure reaches 7.46 to 8.04 dB (doc/crossings.rst, section 4).
+  noise figure reaches 7.46 to 8.04 dB (Corner crossings, section 4).
   Production test at those conditions is not supported until this is fixed.
 * The model's test frequency sits 0.1 to 0.2 % above its f0, where the
   transistors' lies between -0.6 and +0.6 % of f0, because the model has no
   common-mode network near 2 f0.
 * The ringdown over mismatch at Q code 15 was recorded on an earlier circuit
-  (doc/mismatch_q15.rst).
+  (``make mismatch``).
 * The readout co-simulation of a full 128-cycle window, transistors with
   fcount in Icarus, is a recorded make target (``make readout-cosim``).
 

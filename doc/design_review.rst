@@ -123,12 +123,15 @@ those reviews, and were then reviewed on their own by hand calculation and
        frequency can sit about 1 % from the amplifier's f0 and the tester
        misreads the band.
      - major
-     - Held in simulation: the test frequency sits 1.05 to 1.26 % below the
-       Sdd21 peak at tt (7 to 11 code steps; osc bench, ``make main`` at
-       commit 4cffd5f). The osc bench finds the normal-mode f0 by AC first and
-       prints the offset (``test_offset_pct``). The correction and a row on
-       the corrected code wait for the counter and the model.
-     - osc bench figure; pending until the counter lands
+     - Held in simulation on the first circuit (1.05 to 1.26 % below the
+       Sdd21 peak at tt, commit 4cffd5f). With lna_in off at its emitters
+       and its feedback opened, the offset runs from about -0.6 % at ccode 0
+       to +0.6 % at ccode 15 over the locked corners (doc/crossings.rst).
+       The host multiplies the code's frequency by a factor for its ccode
+       range (1.005, 1.000, 0.998), and the model carries its own offset
+       into the counter's testbench.
+     - readout_error row (osc bench, ccode 0, 8 and 15, three corners);
+       model_test_frequency in the pending list
    * - S2
      - Swing limiting through the base feed runs the test oscillation in
        bursts.
