@@ -77,7 +77,11 @@ def prepare():
 def flow(source):
     if not (FLOW_HOME / "Makefile").is_file():
         raise FlowError(f"no ORFS Makefile under {FLOW_HOME}")
-    env = dict(os.environ, FLOW_HOME=str(FLOW_HOME), NUM_CORES=CORES)
+    # Under make -j (make check) the parent's jobserver flags would reach the
+    # flow's own make, whose rules then race. The flow runs as if started alone.
+    env = {name: value for name, value in os.environ.items()
+           if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
+    env.update(FLOW_HOME=str(FLOW_HOME), NUM_CORES=CORES)
     command = ["make", "-f", str(FLOW_HOME / "Makefile"),
                f"DESIGN_CONFIG={source / 'config.mk'}",
                f"WORK_HOME={WORK}", f"FLOW_HOME={FLOW_HOME}",
