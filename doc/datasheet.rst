@@ -173,7 +173,235 @@ fast_hot (fast devices and passives, 1.32 V, 85 C, 22 uA).
 
 .. results begin
 
-The table is written by ``make results`` from the last sign-off run.
+The figures below come from ``signoff run`` on signoff/tflna.toml and signoff/core.toml (2026-12-21, commit 2872b72). Each cell holds the worst figure at that corner over the codes and mismatch samples that its row covers. The last column says whether it comes from the schematic, the extracted core, the model or the RTL.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - Source
+     - Status
+   * - gain
+     - at least 10 dB
+     - 14.27 dB
+     - 11.73 dB
+     - 16.38 dB
+     - schematic
+     - met
+   * - tune_low
+     - at most 1.45 GHz
+     - 1.343 GHz
+     - 1.279 GHz
+     - 1.417 GHz
+     - schematic
+     - met
+   * - tune_high
+     - at least 1.95 GHz
+     - 2.146 GHz
+     - 2.051 GHz
+     - 2.257 GHz
+     - schematic
+     - met
+   * - tune_cover
+     - at least 100 %
+     - 100 %
+     - 100 %
+     - 100 %
+     - schematic
+     - met
+   * - stability
+     - at least 1
+     - 8.453
+     - 7.7
+     - 7.907
+     - schematic
+     - met
+   * - noise
+     - at most 7 dB
+     - 6.115 dB
+     - 5.48 dB
+     - 6.744 dB
+     - schematic
+     - met
+   * - balance
+     - at least 25 dB
+     - 34.85 dB (sample 29)
+     - 34.25 dB (sample 29)
+     - 35.41 dB (sample 29)
+     - schematic
+     - met
+   * - settle
+     - at most 200 ns
+     - 36.84 ns (ccode=15)
+     - 101.9 ns (ccode=15)
+     - 25.42 ns (ccode=15)
+     - schematic
+     - met
+   * - power
+     - at most 16 mW
+     - 14 mW
+     - not run
+     - not run
+     - schematic
+     - met
+   * - function_tt
+     - at least 10 dB
+     - 14.27 dB
+     - not run
+     - not run
+     - schematic
+     - met
+   * - function
+     - at least 10 dB
+     - 14.27 dB
+     - 11.73 dB
+     - 16.38 dB
+     - schematic
+     - met
+   * - ringdown
+     - at least 20 dB
+     - 88.66 dB (ccode=15)
+     - 86.54 dB (ccode=0)
+     - 80.54 dB (ccode=0)
+     - schematic
+     - met
+   * - model_match
+     - at most 0.5 dB
+     - 0.0662 dB
+     - 0.0498 dB
+     - 0.1037 dB
+     - model against schematic
+     - met
+   * - logic_bench
+     - at most 0
+     - 0
+     - not run
+     - not run
+     - RTL
+     - met
+   * - logic_code
+     - at most 1 LSB
+     - 0.745 LSB
+     - not run
+     - not run
+     - RTL
+     - met
+   * - logic_reset
+     - at most 0
+     - 0
+     - not run
+     - not run
+     - RTL
+     - met
+   * - flow_drc
+     - at most 0
+     - 0
+     - not run
+     - not run
+     - routed counter
+     - met
+   * - flow_setup
+     - at least 0 ns
+     - 3.639 ns
+     - not run
+     - not run
+     - routed counter
+     - met
+   * - flow_hold
+     - at least 0 ns
+     - 0.1212 ns
+     - not run
+     - not run
+     - routed counter
+     - met
+   * - iip3
+     - at least -15 dBm
+     - -16.06 dBm
+     - not run
+     - not run
+     - model against schematic
+     - missed, stretch
+   * - loaded_q
+     - at least 18
+     - 8.278
+     - 8.257
+     - 8.309
+     - schematic
+     - missed, stretch
+   * - readout_divide
+     - 15.9 to 16.1
+     - 16
+     - 16
+     - 16
+     - schematic
+     - met
+   * - settle_50ohm
+     - at most 200 ns
+     - 30.15 ns (ccode=15)
+     - 91.73 ns (ccode=15)
+     - 33.88 ns (ccode=15)
+     - schematic
+     - met
+   * - test_stress
+     - at most 1.6 V
+     - 1.373 V (ccode=15)
+     - 1.224 V (ccode=0)
+     - 1.512 V (ccode=15)
+     - schematic
+     - met
+   * - test_swing
+     - 120 to 250 mV
+     - 206.4 mV (ccode=0)
+     - 150.6 mV (ccode=15)
+     - 237.6 mV (ccode=15)
+     - schematic
+     - met
+   * - dac_headroom_test
+     - at least 0.1 V
+     - 0.2382 V (ccode=15)
+     - 0.1158 V (ccode=8)
+     - 0.3658 V (ccode=15)
+     - schematic
+     - met
+   * - dac_headroom_normal
+     - at least 0.1 V
+     - 0.2303 V
+     - 0.1226 V
+     - 0.3901 V
+     - schematic
+     - met
+   * - readout_error
+     - at most 1 %
+     - 0.2436 % (ccode=15)
+     - 0.3101 % (ccode=15)
+     - 0.3766 % (ccode=15)
+     - schematic
+     - met
+   * - recover
+     - at most 100 ns
+     - 8.097 ns
+     - 11.94 ns
+     - 10.32 ns
+     - schematic
+     - met
+   * - bank_q
+     - at least 18.5
+     - 24.27
+     - 19.43
+     - 26.58
+     - extracted
+     - met
+   * - gain_extracted
+     - at least 10 dB
+     - 13.92 dB
+     - 11.35 dB
+     - 16.11 dB
+     - extracted
+     - met
 
 .. results end
 
@@ -300,7 +528,18 @@ frequency within 1 % of f0 at ccode 0, 8 and 15 at every corner. At the
 crossings the worst test frequency sat 1.22 % above f0 at ccode 15
 (fast_hot_iref22_wcs), 1.02 % after the correction.
 
-.. cosim result
+7.3 Readout co-simulation
+-------------------------
+
+``make readout-cosim`` runs the whole test-mode readout at tt in ngspice,
+the transistor-level tflna with fcount in Icarus through d_cosim, with the
+RF input open at ccode 8. A short run of the deck with a 100 MHz refclk and
+a 16-cycle window (``make readout-cosim-short``, cells of commit c218c36)
+read code 16 with valid high and a matching tdo frame, against 15.88 from
+the fdiv edges in the waveform. The full run with a 20 MHz refclk and a
+128-cycle window (about 7.8 us of transient) was started on the same cells
+and had not finished when this datasheet was written, so it has no recorded
+result yet.
 
 8 Behavioural model
 ===================

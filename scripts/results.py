@@ -70,7 +70,8 @@ def table(specs, locked, measured, stamp):
              f"and signoff/core.toml "
              f"({stamp}). Each is the worst over the corners, codes and "
              "mismatch samples that its row covers, with where it fell and "
-             "whether it comes from the schematic or the extracted core.", "",
+             "whether it comes from the schematic, the extracted core, the model or "
+             "the RTL.", "",
              "| Row | Worst figure | Limit | Status | Bench |",
              "|---|---|---|---|---|"]
     for row in specs:
@@ -84,7 +85,7 @@ def table(specs, locked, measured, stamp):
         value, where, netlist = worst(row, measured[row["name"]])
         met = margin(row, value) >= 0
         status = "met" if met else "missed"
-        netlist = "extracted" if netlist == "layout" else netlist
+        netlist = source(row, netlist)
         lines.append(f"| {row['name']} ({kind}) | {value:.4g} {unit} ({where}, {netlist}) "
                      f"| {limit} | {status} | {bench} |")
     return "\n".join(lines)

@@ -27,7 +27,7 @@ over -40 to 85 C.
 ## Results
 
 <!-- results begin -->
-The figures below were made by `signoff run` on signoff/tflna.toml and signoff/core.toml (2026-12-21, commit 2d1be83). Each is the worst over the corners, codes and mismatch samples that its row covers, with where it fell and whether it comes from the schematic or the extracted core.
+The figures below were made by `signoff run` on signoff/tflna.toml and signoff/core.toml (2026-12-21, commit 2872b72). Each is the worst over the corners, codes and mismatch samples that its row covers, with where it fell and whether it comes from the schematic, the extracted core, the model or the RTL.
 
 | Row | Worst figure | Limit | Status | Bench |
 |---|---|---|---|---|
@@ -43,14 +43,14 @@ The figures below were made by `signoff run` on signoff/tflna.toml and signoff/c
 | function_tt (binding) | 14.27 dB (tt, schematic) | at least 10 dB | met | chain |
 | function (binding) | 11.73 dB (slow_cold, schematic) | at least 10 dB | met | chain |
 | ringdown (binding) | 80.54 dB (fast_hot ccode=0, schematic) | at least 20 dB | met | ring |
-| model_match (binding) | not run | at most 0.5 dB | not built yet | model |
-| logic_bench (binding) | not run | at most 0  | not built yet | logic |
-| logic_code (binding) | not run | at most 1 LSB | not built yet | logic |
-| logic_reset (binding) | not run | at most 0  | not built yet | logic |
-| flow_drc (binding) | not run | at most 0  | not built yet | flow |
-| flow_setup (binding) | not run | at least 0 ns | not built yet | flow |
-| flow_hold (binding) | not run | at least 0 ns | not built yet | flow |
-| iip3 (stretch) | not run | at least -15 dBm | not built yet | model |
+| model_match (binding) | 0.1037 dB (fast_hot, model against schematic) | at most 0.5 dB | met | model |
+| logic_bench (binding) | 0  (tt, RTL) | at most 0  | met | logic |
+| logic_code (binding) | 0.745 LSB (tt, RTL) | at most 1 LSB | met | logic |
+| logic_reset (binding) | 0  (tt, RTL) | at most 0  | met | logic |
+| flow_drc (binding) | 0  (tt, routed counter) | at most 0  | met | flow |
+| flow_setup (binding) | 3.639 ns (tt, routed counter) | at least 0 ns | met | flow |
+| flow_hold (binding) | 0.1212 ns (tt, routed counter) | at least 0 ns | met | flow |
+| iip3 (stretch) | -16.06 dBm (tt, model against schematic) | at least -15 dBm | missed | model |
 | loaded_q (stretch) | 8.257  (slow_cold, schematic) | at least 18  | missed | qmax |
 | readout_divide (own) | 16  (tt, schematic) | 15.9 to 16.1  | met | readout |
 | settle_50ohm (own) | 91.73 ns (slow_cold ccode=15, schematic) | at most 200 ns | met | osc50 |
@@ -58,8 +58,10 @@ The figures below were made by `signoff run` on signoff/tflna.toml and signoff/c
 | test_swing (own) | 237.6 mV (fast_hot ccode=15, schematic) | 120 to 250 mV | met | osc |
 | dac_headroom_test (own) | 0.1158 V (slow_cold ccode=8, schematic) | at least 0.1 V | met | osc |
 | dac_headroom_normal (own) | 0.1226 V (slow_cold, schematic) | at least 0.1 V | met | power |
+| readout_error (own) | 0.3766 % (fast_hot ccode=15, schematic) | at most 1 % | met | osc |
 | recover (own) | 11.94 ns (slow_cold, schematic) | at most 100 ns | met | recover |
 | bank_q (own) | 19.43  (slow_cold, extracted) | at least 18.5  | met | core_bank |
+| gain_extracted (own) | 11.35 dB (slow_cold, extracted) | at least 10 dB | met | gain_drawn |
 <!-- results end -->
 
 The datasheet, doc/datasheet.rst, gives the ports, operating conditions,
@@ -126,4 +128,6 @@ OpenROAD flow, and four planted faults (two in circuits, one in the layout,
 one in the logic) are in. Every other bench still simulates the core's
 schematic, the crossing record and the model's test frequency have open
 cases, and two stretch rows are unmet. `signoff/pending` lists each with
-its reason, and CI prints it.
+its reason, and CI prints it. The clean-clone CI run at commit 2872b72 ended
+SIGNOFF PASS on both configurations in 4586 s on 8 cores, well over the
+30 minutes that CI aims at (ci_time in the pending list).
