@@ -11,11 +11,7 @@ Vtest  tests 0     {vdd*test}
 .control
 set wr_singlescale
 set wr_vecnames
-foreach k 1 2 3 4
-  alter v$k ac=1
-  ac lin 301 1.0e9 2.5e9
-  wrdata ac_p{$k}.dat v(p1) v(p2) v(p3) v(p4)
-  alter v$k ac=0
-end
+ac lin 301 1.0e9 2.5e9
+wrdata ac_d1.dat v(p1) v(p2) v(p3) v(p4)
 .endc
 .end

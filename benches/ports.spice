@@ -1,12 +1,13 @@
 * ============================================================================
 * ports.spice  four 50 ohm single-ended ports with DC blocks
 * ============================================================================
-* A deck drives port k alone with ac 1 on Vk.
+* The input pair is driven differentially, 1 V open circuit in all (drive
+* d1). A deck that needs drive d2 moves the sources to V3 and V4.
 
-V1     s1    0     dc 0 ac 0
-V2     s2    0     dc 0 ac 0
+V1     s1    0     dc 0 ac 0.5
+V2     s2    0     dc 0 ac 0.5 180
 V3     s3    0     dc 0 ac 0
-V4     s4    0     dc 0 ac 0
+V4     s4    0     dc 0 ac 0 180
 R1     s1    p1    50
 R2     s2    p2    50
 R3     s3    p3    50

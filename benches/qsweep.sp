@@ -14,12 +14,8 @@ set wr_vecnames
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam qcode=$code
   reset
-  foreach k 1 2 3 4
-    alter v$k ac=1
-    ac lin 321 1.0e9 2.6e9
-    wrdata ac_q{$code}_p{$k}.dat v(p1) v(p2) v(p3) v(p4)
-    alter v$k ac=0
-  end
+  ac lin 321 1.0e9 2.6e9
+  wrdata ac_q{$code}_d1.dat v(p1) v(p2) v(p3) v(p4)
 end
 echo "qcodes = 16"
 .endc

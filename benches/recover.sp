@@ -3,10 +3,10 @@ tflna recover: gain recovery after the test pin falls
 * recover.sp  small tone at f0 through the whole chain across a test pulse
 * ============================================================================
 * f0 is found by AC first. The tone runs for 30 ns in normal mode, test is
-* then held for 250 ns so that the oscillation settles, and the record runs
+* then held for 150 ns so that the oscillation settles, and the record runs
 * 150 ns past the fall.
 
-.param ccode=8 qcode=8 test=0 edge=30n release=280n
+.param ccode=8 qcode=8 test=0 edge=30n release=180n
 .include benches/fixture.spice
 
 * ---------------------------------------------------------------- test pin
@@ -38,7 +38,7 @@ echo "$&f0" > recover_freq.txt
 alter @vsp[sin] = [ 0  1m $&f0 ]
 alter @vsn[sin] = [ 0 -1m $&f0 ]
 save v(lp) v(ln)
-tran 20p 430n 0 20p
+tran 20p 330n 0 20p
 wrdata recover.dat v(lp) v(ln)
 .endc
 .end

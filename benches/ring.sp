@@ -3,10 +3,11 @@ tflna ring: oscillation dies after the test pin falls, Q code 15
 * ring.sp  ringdown from a settled test-mode oscillation
 * ============================================================================
 * The kick starts the oscillation as in the osc benches. Test is held for
-* 250 ns, past the 200 ns that the settle row allows, and the post refuses a
-* ringdown whose envelope was not settled over the 20 ns before the fall.
+* 150 ns, about 50 ns past the slowest settling at the signed-off corners,
+* and the post refuses a ringdown whose envelope was not settled over the
+* 20 ns before the fall.
 
-.param ccode=0 qcode=15 test=0 edge=2n release=252n
+.param ccode=0 qcode=15 test=0 edge=2n release=152n
 .include benches/fixture.spice
 
 * ---------------------------------------------------------------- test pin and kick
@@ -30,7 +31,7 @@ Rln    ln    0     50
 set wr_singlescale
 set wr_vecnames
 save v(xdut.tp) v(xdut.tn)
-tran 20p 312n 0 20p
+tran 20p 212n 0 20p
 wrdata ring.dat v(xdut.tp) v(xdut.tn)
 .endc
 .end

@@ -14,12 +14,18 @@ set wr_vecnames
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam ccode=$code
   reset
-  foreach k 1 2 3 4
-    alter v$k ac=1
-    ac dec 200 0.1e9 10e9
-    wrdata ac_c{$code}_p{$k}.dat v(p1) v(p2) v(p3) v(p4)
-    alter v$k ac=0
-  end
+  ac dec 200 0.1e9 10e9
+  wrdata ac_c{$code}_d1.dat v(p1) v(p2) v(p3) v(p4)
+  alter v1 acmag=0
+  alter v2 acmag=0
+  alter v3 acmag=0.5
+  alter v4 acmag=0.5
+  ac dec 200 0.1e9 10e9
+  wrdata ac_c{$code}_d2.dat v(p1) v(p2) v(p3) v(p4)
+  alter v1 acmag=0.5
+  alter v2 acmag=0.5
+  alter v3 acmag=0
+  alter v4 acmag=0
 end
 .endc
 .end

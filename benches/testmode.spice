@@ -76,11 +76,25 @@ set dac = ( v(vdd) v(xdut.xcore.xdac.dfix)
 +           v(xdut.xcore.xdac.dtest) v(xdut.xcore.xdac.dlim) )
 
 * ---------------------------------------------------------------- test mode
-* A 20 ps step keeps 25 points a cycle at 2 GHz. The 500 ns record still
-* holds the 16 fdiv periods that settling needs after a start 300 ns late.
+* A 20 ps step keeps 25 points a cycle at 2 GHz. The run pauses at 300 ns
+* and stops there when the tank's envelope over 250 to 300 ns is over 50 mV
+* a side and within 1 % of that over 200 to 250 ns. Otherwise it goes on to
+* 500 ns, which still holds the 16 fdiv periods that settling needs after a
+* start 300 ns late.
 save $tank $bank $dac
+stop when time > 300n
 tran 20p 500n 0 20p
-meas tran output_dc_v avg v(outp) from=450n to=500n
+let tank_diff = v(xdut.tp) - v(xdut.tn)
+meas tran early_pp pp tank_diff from=200n to=250n
+meas tran late_pp  pp tank_diff from=250n to=300n
+let settled = (late_pp gt 0.2) * (abs(late_pp - early_pp) le 0.01 * late_pp)
+if settled eq 0
+  delete all
+  resume
+end
+let record_end = time[length(time) - 1]
+let dc_from = record_end - 50n
+meas tran output_dc_v avg v(outp) from=$&dc_from to=$&record_end
 wrdata osc.dat $tank
 wrdata osc_bank.dat $bank
 wrdata osc_dac.dat $dac

@@ -18,7 +18,7 @@ from meas.wrdata import MeasError
 CODES        = list(range(16))
 QCODE        = 8
 IIP3_CCODE   = 8
-CHECK_CCODE  = 8                 # four-port check of the differential drive
+CHECK_CCODE  = 8                 # the gain bench's ports against the model's drive
 CHECK_DB     = 0.02
 TONE_SPACING = 10e6
 TONE_LEVELS  = (-40.0, -30.0)    # available power a tone, dBm
@@ -105,26 +105,26 @@ def main():
         transistors = pool.submit(spice.run, folder, "whole",
                                   whole.deck(corner, CODES))
         if typical:
-            four_port = pool.submit(spice.run, folder, "four_port",
-                                    whole.four_port_deck(corner, CHECK_CCODE))
+            ports = pool.submit(spice.run, folder, "ports",
+                                whole.ports_deck(corner, CHECK_CCODE))
         osdi = behav.compile_model(folder / "osdi")
         temp, make_card = characterise(corner, folder, pool, large=typical)
         run_folder, _ = transistors.result()
         if typical:
-            check_folder, _ = four_port.result()
+            check_folder, _ = ports.result()
     f, gains = whole.read(run_folder, CODES)
     reference = {code: find_peak(f, gains[code], f"transistors ccode {code}")
                  for code in CODES}
 
-    # The differential drive must give the gain bench's four-port Sdd21.
+    # The model's source and load must give the gain bench's Sdd21.
     if typical:
-        f_check, sdd21 = whole.read_four_port(check_folder)
-        check = find_peak(f_check, sdd21, "four-port check")
+        f_check, sdd21 = whole.read_ports(check_folder)
+        check = find_peak(f_check, sdd21, "ports check")
         difference = check.db - reference[CHECK_CCODE].db
-        print(f"four-port check at ccode {CHECK_CCODE}: {check.db:.3f} dB against "
-              f"{reference[CHECK_CCODE].db:.3f} dB from the differential drive")
+        print(f"ports check at ccode {CHECK_CCODE}: {check.db:.3f} dB against "
+              f"{reference[CHECK_CCODE].db:.3f} dB from the model's drive")
         if abs(difference) > CHECK_DB:
-            raise SimError(f"differential drive and four ports differ by "
+            raise SimError(f"the model's drive and the gain bench's ports differ by "
                            f"{difference:.3f} dB at ccode {CHECK_CCODE}")
 
     model_tops, cards = settle(folder, osdi, temp, make_card, CODES)

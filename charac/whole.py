@@ -34,15 +34,11 @@ def deck(corner, codes):
         blocks.control(body)]) + "\n"
 
 
-def four_port_deck(corner, code):
-    """The gain bench's four single-ended ports at one ccode."""
-    body = []
-    for k in range(1, 5):
-        body += [f"alter v{k} ac=1", blocks.ac_line(),
-                 f"wrdata ac_p{k}.dat v(p1) v(p2) v(p3) v(p4)",
-                 f"alter v{k} ac=0"]
+def ports_deck(corner, code):
+    """The gain bench's 50 ohm ports and drive at one ccode."""
+    body = [blocks.ac_line(), "wrdata ac_d1.dat v(p1) v(p2) v(p3) v(p4)"]
     return "\n".join([
-        corner.preamble("tflna model: four-port check").rstrip(),
+        corner.preamble("tflna model: ports check").rstrip(),
         f".param ccode={code} qcode=8 test=0",
         f".include {FIXTURE}",
         f".include {PORTS}",
@@ -60,7 +56,7 @@ def read(folder, codes):
     return f, gains
 
 
-def read_four_port(folder):
-    mixed = sparams.load([folder / f"ac_p{k}.dat" for k in range(1, 5)])
+def read_ports(folder):
+    mixed = sparams.load([folder / "ac_d1.dat"])
     return mixed.f, mixed.sdd21
 

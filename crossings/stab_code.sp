@@ -13,11 +13,13 @@ Vtest  tests 0     {vdd*test}
 .control
 set wr_singlescale
 set wr_vecnames
-foreach k 1 2 3 4
-  alter v$k ac=1
-  ac dec 200 0.1e9 10e9
-  wrdata ac_p{$k}.dat v(p1) v(p2) v(p3) v(p4)
-  alter v$k ac=0
-end
+ac dec 200 0.1e9 10e9
+wrdata ac_d1.dat v(p1) v(p2) v(p3) v(p4)
+alter v1 acmag=0
+alter v2 acmag=0
+alter v3 acmag=0.5
+alter v4 acmag=0.5
+ac dec 200 0.1e9 10e9
+wrdata ac_d2.dat v(p1) v(p2) v(p3) v(p4)
 .endc
 .end

@@ -213,7 +213,8 @@ those reviews, and were then reviewed on their own by hand calculation and
      - critical
      - The feedback path opens at the tank and the bases are tied to their
        reference in test mode, so the loading does not depend on the RF
-       termination. The osc record is 500 ns.
+       termination. The osc record runs to 500 ns unless the envelope has
+       settled by 300 ns.
      - settle row (input open), settle_50ohm row (own), shorted input in
        doc/crossings.rst
    * - C4

@@ -28,6 +28,7 @@ RECOVER_SPAN  = 20e-9            # tone fit at the end of the record
 RECOVER_BAND  = 1.0              # dB
 RECOVER_DRIFT = 0.5              # dB, end against before the test edge
 DIVIDE      = 16                 # readout division ratio
+BOTH        = ("d1", "d2")       # drives for the differential two-port
 
 # ---------------------------------------------------------------- probes
 TANK_P      = "v(xdut.tp)"
@@ -43,13 +44,13 @@ DAC_DRAINS  = [f"v(xdut.xcore.xdac.{drain})" for drain in
 
 
 # ---------------------------------------------------------------- inputs
-def sweep(directory, code=None):
-    stem = "ac_p" if code is None else f"ac_c{code}_p"
-    return sparams.load([directory / f"{stem}{k}.dat" for k in range(1, 5)])
+def sweep(directory, code=None, drives=("d1",)):
+    stem = "ac" if code is None else f"ac_c{code}"
+    return sparams.load([directory / f"{stem}_{drive}.dat" for drive in drives])
 
 
-def sweeps(directory):
-    return {code: sweep(directory, code) for code in CODES}
+def sweeps(directory, drives=("d1",)):
+    return {code: sweep(directory, code, drives) for code in CODES}
 
 
 def peaks(directory):
@@ -89,13 +90,13 @@ def tune(args):
 
 
 def stab(args):
-    found = [mu_figures(mixed) for mixed in sweeps(args.dir).values()]
+    found = [mu_figures(mixed) for mixed in sweeps(args.dir, BOTH).values()]
     return {"mu_min":       min(each["mu_min"] for each in found),
             "sdd11_max_db": max(each["sdd11_max_db"] for each in found)}
 
 
 def mu(args):
-    return mu_figures(sweep(args.dir))
+    return mu_figures(sweep(args.dir, drives=BOTH))
 
 
 def mu_figures(mixed):
@@ -127,7 +128,8 @@ def osc(args):
     swings = [stress.swing(t, tank[node], SWING_SPAN) for node in (TANK_P, TANK_N)]
     collector = max(stress.top(t, tank[node]) for node in COLLECTORS)
     switch = bank_stress(args.dir / "osc_bank.dat")
-    figures = {"settle_ns":        (settled - edge) * 1e9,
+    figures = {"record_ns":        t[-1] * 1e9,
+               "settle_ns":        (settled - edge) * 1e9,
                "fdiv_mhz":         1e-6 / period,
                "tank_swing_mv":    1e3 * max(last for last, _ in swings),
                "tank_peak_mv":     1e3 * max(largest for _, largest in swings),

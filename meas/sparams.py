@@ -1,17 +1,29 @@
 # ============================================================================
-# sparams.py  four-port and mixed-mode S-parameters from benches
+# sparams.py  mixed-mode S-parameters from differential drives
 # ============================================================================
 
 from dataclasses import dataclass
 
 import numpy as np
-import skrf
 
 from meas.wrdata import MeasError, read
 
-Z0       = 50.0                                  # single-ended ports
-Z0_MIXED = np.array([100.0, 100.0, 25.0, 25.0])  # d1 d2 c1 c2
-VECTORS  = ("v(p1)", "v(p2)", "v(p3)", "v(p4)")  # inp inn outp outn
+Z0      = 50.0                                  # single-ended ports
+VECTORS = ("v(p1)", "v(p2)", "v(p3)", "v(p4)")  # inp inn outp outn
+
+# Single-ended waves to mixed-mode waves, ports ordered d1 d2 c1 c2. Pairs
+# (1, 2) and (3, 4) are the two differential ports, the odd one positive.
+MIXED = np.array([[1, -1, 0, 0],
+                  [0, 0, 1, -1],
+                  [1, 1, 0, 0],
+                  [0, 0, 1, 1]]) / np.sqrt(2)
+
+# Open-circuit source voltages behind Z0 a side for each drive, and the
+# mixed-mode column that the drive excites alone.
+DRIVES = {"d1": (np.array([0.5, -0.5, 0.0, 0.0]), 0),
+          "d2": (np.array([0.0, 0.0, 0.5, -0.5]), 1)}
+
+PORTS = ("d1", "d2", "c1", "c2")
 
 
 def db(value):
@@ -20,58 +32,58 @@ def db(value):
 
 @dataclass(frozen=True)
 class MixedMode:
-    """Mixed-mode S-parameters over frequency, ports ordered d1 d2 c1 c2."""
+    """Mixed-mode S-parameters over frequency, ports ordered d1 d2 c1 c2.
+    Columns that no drive excited hold NaN."""
 
     f: np.ndarray
     s: np.ndarray
 
+    def column(self, port):
+        index = PORTS.index(port)
+        if np.isnan(self.s[:, 0, index]).any():
+            raise MeasError(f"port {port} was not driven")
+        return self.s[:, :, index]
+
     @property
     def sdd(self):
-        return self.s[:, :2, :2]
+        return np.stack([self.column("d1")[:, :2],
+                         self.column("d2")[:, :2]], axis=2)
 
     @property
     def sdd11(self):
-        return self.s[:, 0, 0]
+        return self.column("d1")[:, 0]
 
     @property
     def sdd21(self):
-        return self.s[:, 1, 0]
+        return self.column("d1")[:, 1]
 
     @property
     def scd21(self):
-        return self.s[:, 3, 0]
+        return self.column("d1")[:, 3]
 
 
-# ---------------------------------------------------------------- single-ended
-def single_ended(paths):
-    """Four-port network from the files of excitations 1 to 4, in order."""
-    if len(paths) != 4:
-        raise MeasError(f"{len(paths)} excitation files, 4 needed")
+# ---------------------------------------------------------------- drives
+def load(paths):
+    """Mixed-mode S from files named ..._d1.dat and ..._d2.dat, one a drive.
 
-    # Column k of S comes from excitation k: a source of 1 V open circuit
-    # behind Z0 sends a = 1/(2 sqrt(Z0)), so S_ik = 2 v_i - delta_ik.
-    data = [read(path, "frequency", VECTORS, complex_values=True)
-            for path in paths]
-    frequency = data[0][0]
-    for path, (f, _) in zip(paths[1:], data[1:]):
-        if not np.array_equal(f, frequency):
+    A drive of e volts open circuit behind Z0 sends a = e / (2 sqrt(Z0)) into
+    each port, and a port at voltage v sends back b = v / sqrt(Z0) - a."""
+    frequency, s = None, None
+    for path in paths:
+        drive = path.stem.rsplit("_", 1)[-1]
+        if drive not in DRIVES:
+            raise MeasError(f"{path}: no drive named {drive!r}")
+        source, index = DRIVES[drive]
+        f, voltage = read(path, "frequency", VECTORS, complex_values=True)
+        if frequency is None:
+            frequency = f
+            s = np.full((len(f), 4, 4), np.nan, dtype=complex)
+        elif not np.array_equal(f, frequency):
             raise MeasError(f"{path}: frequencies differ from {paths[0]}")
 
-    s = np.stack([2 * voltage - np.eye(4)[k]
-                  for k, (_, voltage) in enumerate(data)], axis=2)
-    return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"),
-                        s=s, z0=Z0)
-
-
-# ---------------------------------------------------------------- mixed mode
-def mixed_mode(network):
-    """Pairs (1, 2) and (3, 4) become differential ports 1 and 2."""
-    # se2gmm pairs neighbouring ports (0, 1) and (2, 3), with the even port
-    # as the positive leg, and orders the result d1 d2 c1 c2.
-    mixed = network.copy()
-    mixed.se2gmm(p=2, z0_mm=Z0_MIXED)
-    return MixedMode(f=mixed.f.copy(), s=mixed.s.copy())
-
-
-def load(paths):
-    return mixed_mode(single_ended(paths))
+        incident = source / (2 * np.sqrt(Z0))
+        reflected = voltage / np.sqrt(Z0) - incident
+        s[:, :, index] = (reflected @ MIXED.T) / (MIXED @ incident)[index]
+    if frequency is None:
+        raise MeasError("no drive files")
+    return MixedMode(f=frequency, s=s)

@@ -26,7 +26,7 @@ CODES = range(16)
 
 
 def sweep(folder, stem, code):
-    return sparams.load([folder / f"{stem}{code}_p{k}.dat" for k in range(1, 5)])
+    return sparams.load([folder / f"{stem}{code}_d1.dat"])
 
 
 def codes_plot(folder, path):

@@ -29,14 +29,19 @@ def single_ended(smm):
     return MIXED.T @ smm @ MIXED
 
 
-def write_sweep(directory, f, s, stem="ac_p"):
-    """Write the four excitation files that give single-ended S."""
-    for k in range(4):
-        voltage = (s[:, :, k] + np.eye(4)[k]) / 2
+# Open-circuit source volts behind 50 ohm a side for drives d1 and d2
+SOURCES = {"d1": np.array([0.5, -0.5, 0.0, 0.0]),
+           "d2": np.array([0.0, 0.0, 0.5, -0.5])}
+
+
+def write_sweep(directory, f, s, stem="ac_", drives=("d1", "d2")):
+    """Write the drive files of single-ended S: port voltages (1 + S) e / 2."""
+    for drive in drives:
+        voltage = (s @ SOURCES[drive] + SOURCES[drive]) / 2
         columns = [f]
         for i in range(4):
             columns += [voltage[:, i].real, voltage[:, i].imag]
-        np.savetxt(Path(directory) / f"{stem}{k + 1}.dat",
+        np.savetxt(Path(directory) / f"{stem}{drive}.dat",
                    np.column_stack(columns), fmt="%.9e", header=HEADER,
                    comments="")
 

@@ -18,7 +18,7 @@ CODES  = range(16)
 def write_codes(directory, f, smm_of_code):
     for code in CODES:
         write_sweep(directory, f, single_ended(smm_of_code(code)),
-                    stem=f"ac_c{code}_p")
+                    stem=f"ac_c{code}_")
 
 
 def tuned(order, q_of_code=lambda code: 40.0):
@@ -65,10 +65,10 @@ def test_qmax(tmp_path, order, nearest):
 
 def test_tune_missing_code(tmp_path):
     write_codes(tmp_path, F_TUNE, tuned(1)[1])
-    (tmp_path / "ac_c7_p2.dat").unlink()
+    (tmp_path / "ac_c7_d1.dat").unlink()
     code, figures, error = post_command("tune", "--dir", tmp_path)
     assert code == 1 and not figures
-    assert "ac_c7_p2.dat: cannot read" in error
+    assert "ac_c7_d1.dat: cannot read" in error
 
 
 def test_tune_band_outside_sweep(tmp_path):
@@ -497,7 +497,7 @@ def test_transient_header_mismatch(tmp_path):
 
 def test_garbled_sweep(tmp_path):
     write_sweep(tmp_path, F_TUNE, single_ended(mixed(F_TUNE, 1.0)))
-    with open(tmp_path / "ac_p1.dat", "a") as file:
+    with open(tmp_path / "ac_d1.dat", "a") as file:
         file.write("2.6e9 0 0 0\n")
     code, _, error = post("gain", "--dir", tmp_path)
     assert code == 1 and "4 columns, expected 9" in error

@@ -1,5 +1,5 @@
 # ============================================================================
-# test_sparams.py  four-port reader and mixed-mode conversion
+# test_sparams.py  drive files to mixed-mode S
 # ============================================================================
 
 import re
@@ -18,7 +18,7 @@ F = np.linspace(1e9, 2e9, 11)
 
 
 def load(directory):
-    return sparams.load([directory / f"ac_p{k}.dat" for k in range(1, 5)])
+    return sparams.load([directory / f"ac_{drive}.dat" for drive in ("d1", "d2")])
 
 
 def through(pairs):
@@ -59,7 +59,25 @@ def test_every_entry_against_wave_transform(tmp_path):
     s = 0.4 * (rng.normal(size=(len(F), 4, 4))
                + 1j * rng.normal(size=(len(F), 4, 4)))
     write_sweep(tmp_path, F, s)
-    assert np.allclose(load(tmp_path).s, MIXED @ s @ MIXED.T, atol=1e-8)
+    mixed = load(tmp_path)
+    assert np.allclose(mixed.s[:, :, :2], (MIXED @ s @ MIXED.T)[:, :, :2],
+                       atol=1e-8)
+    assert np.isnan(mixed.s[:, :, 2:]).all()
+
+
+def test_one_drive_gives_no_two_port(tmp_path):
+    write_sweep(tmp_path, F, through([(0, 2, 1.0), (1, 3, 1.0)]), drives=("d1",))
+    mixed = sparams.load([tmp_path / "ac_d1.dat"])
+    assert np.allclose(np.abs(mixed.sdd21), 1, atol=1e-9)
+    with pytest.raises(MeasError, match="port d2 was not driven"):
+        mixed.sdd
+
+
+def test_unknown_drive(tmp_path):
+    write_sweep(tmp_path, F, through([(0, 2, 1.0)]), drives=("d1",))
+    (tmp_path / "ac_d1.dat").replace(tmp_path / "ac_c1.dat")
+    with pytest.raises(MeasError, match="no drive named 'c1'"):
+        sparams.load([tmp_path / "ac_c1.dat"])
 
 
 # ---------------------------------------------------------------- ngspice
@@ -134,46 +152,46 @@ def spoil(path, row, text):
 
 
 def test_missing_file(good):
-    (good / "ac_p3.dat").unlink()
-    with pytest.raises(MeasError, match="ac_p3.dat: cannot read"):
+    (good / "ac_d2.dat").unlink()
+    with pytest.raises(MeasError, match="ac_d2.dat: cannot read"):
         load(good)
 
 
 def test_wrong_column_count(good):
-    path = good / "ac_p2.dat"
+    path = good / "ac_d2.dat"
     row = path.read_text().splitlines()[4]
     spoil(path, 4, row.rsplit(maxsplit=1)[0])
-    with pytest.raises(MeasError, match="ac_p2.dat:5: 8 columns, expected 9"):
+    with pytest.raises(MeasError, match="ac_d2.dat:5: 8 columns, expected 9"):
         load(good)
 
 
 def test_nan(good):
-    path = good / "ac_p1.dat"
+    path = good / "ac_d1.dat"
     row = path.read_text().splitlines()[2]
     spoil(path, 2, row.rsplit(maxsplit=1)[0] + " nan")
-    with pytest.raises(MeasError, match="ac_p1.dat:3: NaN"):
+    with pytest.raises(MeasError, match="ac_d1.dat:3: NaN"):
         load(good)
 
 
 def test_garbled_number(good):
-    path = good / "ac_p4.dat"
+    path = good / "ac_d2.dat"
     spoil(path, 6, " ".join(["1.0e9", "abc"] + ["0"] * 7))
-    with pytest.raises(MeasError, match="ac_p4.dat:7: not a number"):
+    with pytest.raises(MeasError, match="ac_d2.dat:7: not a number"):
         load(good)
 
 
 def test_header_mismatch(good):
-    spoil(good / "ac_p1.dat", 0, HEADER.replace("v(p3)", "v(q3)"))
-    with pytest.raises(MeasError, match="ac_p1.dat: header"):
+    spoil(good / "ac_d1.dat", 0, HEADER.replace("v(p3)", "v(q3)"))
+    with pytest.raises(MeasError, match="ac_d1.dat: header"):
         load(good)
 
 
 def test_frequency_mismatch(tmp_path):
     s = through([(0, 2, 1.0), (1, 3, 1.0)])
     write_sweep(tmp_path, F, s)
-    write_sweep(tmp_path, F * 1.001, s, stem="shifted_p")
-    (tmp_path / "shifted_p3.dat").replace(tmp_path / "ac_p3.dat")
-    with pytest.raises(MeasError, match="ac_p3.dat: frequencies differ"):
+    write_sweep(tmp_path, F * 1.001, s, stem="shifted_")
+    (tmp_path / "shifted_d2.dat").replace(tmp_path / "ac_d2.dat")
+    with pytest.raises(MeasError, match="ac_d2.dat: frequencies differ"):
         load(tmp_path)
 
 

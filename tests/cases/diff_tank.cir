@@ -1,4 +1,4 @@
-diff_tank four-port bench
+diff_tank differential two-port bench
 * ============================================================================
 * diff_tank.cir  gm stage into a parallel RLC tank, known answer
 * ============================================================================
@@ -6,10 +6,10 @@ diff_tank four-port bench
 .param gm=0.02 k=0.9 rin=60 rt=400 lt=1e-9 ct=8.8e-12
 
 * ---------------------------------------------------------------- ports
-V1  s1  0  dc 0 ac 1
-V2  s2  0  dc 0 ac 0
+V1  s1  0  dc 0 ac 0.5
+V2  s2  0  dc 0 ac 0.5 180
 V3  s3  0  dc 0 ac 0
-V4  s4  0  dc 0 ac 0
+V4  s4  0  dc 0 ac 0 180
 R1  s1  p1 50
 R2  s2  p2 50
 R3  s3  p3 50
@@ -33,18 +33,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 ac lin 601 1e9 2.5e9
-wrdata ac_p1.dat v(p1) v(p2) v(p3) v(p4)
+wrdata ac_d1.dat v(p1) v(p2) v(p3) v(p4)
 alter v1 acmag=0
-alter v2 acmag=1
-ac lin 601 1e9 2.5e9
-wrdata ac_p2.dat v(p1) v(p2) v(p3) v(p4)
 alter v2 acmag=0
-alter v3 acmag=1
+alter v3 acmag=0.5
+alter v4 acmag=0.5
 ac lin 601 1e9 2.5e9
-wrdata ac_p3.dat v(p1) v(p2) v(p3) v(p4)
-alter v3 acmag=0
-alter v4 acmag=1
-ac lin 601 1e9 2.5e9
-wrdata ac_p4.dat v(p1) v(p2) v(p3) v(p4)
+wrdata ac_d2.dat v(p1) v(p2) v(p3) v(p4)
 .endc
 .end
