@@ -38,10 +38,7 @@ let rtest = @rsp[resistance]
 alter rsp = 50
 alter rsn = 50
 ac lin 321 1.0e9 2.6e9
-let gain = abs(v(lp)-v(ln))
-let top = vecmax(gain)
-meas ac f0 when gain=top*0.999999 rise=1
-echo "$&f0" > osc_f0.txt
+wrdata osc_ac.dat v(lp) v(ln)
 alter rsp = $&rtest
 alter rsn = $&rtest
 

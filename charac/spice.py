@@ -14,7 +14,7 @@ import numpy as np
 ROOT      = Path(__file__).resolve().parents[1]
 TOP       = ROOT / "cells" / "tflna.spice"
 CORE      = ROOT / "cells" / "core.spice"
-WORKERS   = 2
+WORKERS   = 3
 TIMEOUT_S = 1200
 
 # Lines that void a run, as signoff reads them, plus a measure that failed.

@@ -496,37 +496,61 @@ The counter's outputs are listed in the following table.
 With lna_in off, the tank sees neither its output conductance nor its
 collector capacitance, and the pair and limiter run at a large swing, so the
 test frequency differs slightly from the amplifier's f0 (the peak of Sdd21
-in normal mode). The host therefore takes f0 from the code as
+in normal mode). At the three sign-off corners it sits between 0.11 % below
+and 0.74 % above f0, rising with the capacitor code and with the corner's
+speed. The host therefore takes f0 from the code as
 
 .. math::
 
    f_0 = K \cdot 2.5\ \mathrm{MHz} \cdot \mathrm{code}
 
 with one factor K for each range of capacitor codes, listed in the
-following table. The test frequency reads below f0 at the high-frequency
-codes and above it at the low ones, by up to about 0.6 % at the three
-sign-off corners.
+following table with the largest error that it leaves.
 
 .. list-table::
    :header-rows: 1
 
    * - ccode
      - K
+     - Records
+     - Largest error
    * - 0 to 4
-     - 1.005
+     - 0.999
+     - 14
+     - 0.21 %
    * - 5 to 10
-     - 1.000
+     - 0.997
+     - 15
+     - 0.23 %
    * - 11 to 15
-     - 0.998
+     - 0.995
+     - 14
+     - 0.29 %
 
-The factors were set from osc runs at tt, slow_cold and fast_hot, with the
-RF input open and shorted, on the cells of commit c218c36 (Corner
-crossings, sections 3.4 and 3.5). Those runs take a 20 ps step, which reads
-the period up to 0.4 % long at 2.2 GHz, so the factors carry that error
-too. The row readout_error of section 5 holds the corrected test
-frequency within 1 % of f0 at ccode 0, 8 and 15 at every corner. At the
-crossings the worst test frequency sat 1.22 % above f0 at ccode 15
-(fast_hot_iref22_wcs), 1.02 % after the correction.
+Each factor centres the worst errors of its range. They were set by
+``python3 scripts/readout_factors.py`` from the osc records of the
+clean-clone CI run at commit 2872b72 (tt, slow_cold and fast_hot, ccode 0, 8
+and 15, RF input open and at 50 ohm) and of the crossing record on the same
+cells (fast_hot at every ccode, and the RF input shorted at ccode 0, 8 and
+15), against f0 from the tune bench at Q code 0 at each corner (``signoff
+sim signoff/tflna.toml tune --at qcode=0`` at commit 7b8e158).
+
+A transient under the trapezoidal rule runs an LC tank slow by about
+(ωh)²/12, which is 0.6 % at 2.2 GHz with the benches' 20 ps step. The osc
+post takes this out over the periods that it measures, and reads f0 from
+the interpolated peak of the AC sweep rather than from its 5 MHz grid. The
+osc run deck at tt of commit 7b8e158, stopped at 150 ns and run with a 5 ps
+and a 20 ps step, gave the same corrected tank frequency over 100 to 150 ns
+within 0.003 % at ccode 0 and 15. The earlier
+factors (1.005, 1.000 and 0.998) had been set without either correction and
+left up to 0.74 % of error.
+
+The row readout_error of section 5 holds the corrected test frequency within
+1 % of f0 at ccode 0, 8 and 15 at every corner. At the crossings, with f0
+from the tune bench at Q code 0 at each crossing (same commit) and the osc
+records of the crossing run, the error stays within 0.61 % at ccode 0 and
+reaches 1.12 % at ccode 15 at fast_hot_iref22_wcs, where the test swing is
+also short of its window (design review L2).
 
 7.3 Readout co-simulation
 -------------------------

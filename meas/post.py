@@ -121,8 +121,14 @@ def qmax(args):
 def osc(args):
     t, tank = waves(args.dir / "osc.dat", ["v(fdiv)"] + COLLECTORS)
     edge = args.edge_ns * 1e-9
-    settled, period = timing.settling(
-        timing.rising_edges(t, tank["v(fdiv)"], args.vddd / 2), edge)
+    edges = timing.rising_edges(t, tank["v(fdiv)"], args.vddd / 2)
+    settled, period = timing.settling(edges, edge)
+
+    # The simulated tank runs slow by the trapezoidal rule's phase error,
+    # about 0.6 % at 2.2 GHz with a 20 ps step, which is taken out here over
+    # the periods that give the final one.
+    last = edges[-(timing.TAIL + 1):]
+    test = timing.trapezoidal_frequency(DIVIDE / period, t, last[0], last[-1])
 
     # swing a side, settled and over the whole record
     swings = [stress.swing(t, tank[node], SWING_SPAN) for node in (TANK_P, TANK_N)]
@@ -131,6 +137,7 @@ def osc(args):
     figures = {"record_ns":        t[-1] * 1e9,
                "settle_ns":        (settled - edge) * 1e9,
                "fdiv_mhz":         1e-6 / period,
+               "test_ghz":         test / 1e9,
                "tank_swing_mv":    1e3 * max(last for last, _ in swings),
                "tank_peak_mv":     1e3 * max(largest for _, largest in swings),
                "collector_peak_v": collector,
@@ -139,15 +146,23 @@ def osc(args):
                "dac_headroom_v":   dac_headroom(args.dir / "osc_dac.dat")}
 
     # test frequency against the amplifier's f0 in normal mode
-    if args.f0_file:
-        f0 = read_frequency(args.dir / args.f0_file)
-        figures["test_offset_pct"] = 100 * (DIVIDE / period - f0) / f0
+    if args.ac_file:
+        f0 = normal_f0(args.dir / args.ac_file)
+        figures["f0_ghz"] = f0 / 1e9
+        figures["test_offset_pct"] = 100 * (test - f0) / f0
         if args.ccode is not None:
-            corrected = readout.factor(args.ccode) * DIVIDE / period
+            corrected = readout.factor(args.ccode) * test
             figures["readout_error_pct"] = 100 * abs(corrected - f0) / f0
     elif args.ccode is not None:
-        raise MeasError("--ccode needs --f0-file")
+        raise MeasError("--ccode needs --ac-file")
     return figures
+
+
+def normal_f0(path):
+    """Peak of the differential output over an AC sweep of v(lp) and v(ln)."""
+    f, values = read(path, "frequency", ["v(lp)", "v(ln)"], complex_values=True)
+    plus, minus = values.T
+    return peak.find(f, db(plus - minus)).f0
 
 
 def bank_stress(path):
@@ -292,8 +307,8 @@ def parser():
                                    help="test pin edge time in ns")
     options["recover"].add_argument("--release-ns", type=float, required=True,
                                     help="test pin falling edge time in ns")
-    options["osc"].add_argument("--f0-file",
-                                help="file in --dir whose first word is the normal-mode f0 in Hz")
+    options["osc"].add_argument("--ac-file",
+                                help="file in --dir with the normal-mode AC sweep of v(lp) and v(ln)")
     options["osc"].add_argument("--ccode", type=code_number,
                                 help="capacitor code, for the host's correction to f0")
     options["osc"].add_argument("--vddd", type=float, required=True,

@@ -6,11 +6,13 @@ from meas.wrdata import MeasError
 
 # ---------------------------------------------------------------- factor by ccode
 # First ccode, last ccode, factor. The host multiplies the code's frequency
-# (code x 2.5 MHz) by the factor of the ccode it set.
+# (code x 2.5 MHz) by the factor of the ccode it set. scripts/readout_factors.py
+# sets each factor to centre the worst errors of its range over the osc
+# records at the three corners.
 FACTORS = (
-    (0,  4,  1.005),
-    (5,  10, 1.0),
-    (11, 15, 0.998),
+    (0,  4,  0.999),
+    (5,  10, 0.997),
+    (11, 15, 0.995),
 )
 
 

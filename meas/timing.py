@@ -8,6 +8,7 @@ from meas.peak import vertex
 from meas.wrdata import MeasError
 
 ENVELOPE_FLOOR = 1e-9   # V, -180 dBV
+TAIL           = 8      # periods that give the final one
 
 
 # ---------------------------------------------------------------- edges
@@ -18,7 +19,7 @@ def rising_edges(t, v, threshold):
     return t[i] + (threshold - v[i]) / (v[i + 1] - v[i]) * (t[i + 1] - t[i])
 
 
-def settling(edges, t_ref, tolerance=3e-3, tail=8):
+def settling(edges, t_ref, tolerance=3e-3, tail=TAIL):
     """Settling instant and final period of the edges after t_ref.
 
     The final period is the mean of the last tail periods. The record is
@@ -38,6 +39,33 @@ def settling(edges, t_ref, tolerance=3e-3, tail=8):
         raise MeasError(f"period not settled within {tolerance:.2%} "
                         f"by the end of the record")
     return edges[off[-1] + 1], final
+
+
+def trapezoidal_frequency(frequency, t, start, stop):
+    """Frequency of an LC oscillation that the trapezoidal rule, stepping at
+    the time points t, shows as frequency over start to stop.
+
+    Each step h advances the simulated phase by 2 atan(w h / 2) rather than
+    w h, so the simulated oscillation runs slow by about (w h)^2 / 12."""
+    points = t[(t >= start) & (t <= stop)]
+    steps = np.diff(points)
+    if steps.size < 2:
+        raise MeasError(f"{steps.size} time steps from {start * 1e9:.4g} "
+                        f"to {stop * 1e9:.4g} ns")
+    phase = 2 * np.pi * frequency * steps.sum()
+    if np.pi * frequency * steps.max() >= 0.5:
+        raise MeasError(f"steps up to {steps.max() * 1e12:.3g} ps are too "
+                        f"coarse for {frequency / 1e9:.4g} GHz")
+
+    # the simulated phase grows with w, so Newton's method from w converges
+    omega = 2 * np.pi * frequency
+    for _ in range(20):
+        error = np.sum(2 * np.arctan(omega * steps / 2)) - phase
+        slope = np.sum(steps / (1 + (omega * steps / 2) ** 2))
+        omega -= error / slope
+        if abs(error) < 1e-12 * phase:
+            return omega / (2 * np.pi)
+    raise MeasError("the trapezoidal correction did not converge")
 
 
 # ---------------------------------------------------------------- envelope

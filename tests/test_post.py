@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from meas import readout
+from meas import readout, timing
 
 from synth import (band_edges, bandpass, clock, mixed, post, post_command,
                    single_ended, time_grid, write_sweep, write_wave)
@@ -198,36 +198,60 @@ def test_osc(tmp_path):
     assert figures["dac_headroom_v"] == pytest.approx(0.07, abs=1e-4)
     assert "test_offset_pct" not in figures
 
-    # 16 times 1/9.4 ns against f0 of 1.7 GHz, above and below
+    # 16 periods of 9.4 ns, sped up by the trapezoidal correction over the
+    # last eight, which steps of 5 to 15 ps put near 0.1 %
+    t = np.loadtxt(tmp_path / "osc.dat", skiprows=1)[:, 0]
+    test = timing.trapezoidal_frequency(16 / 9.4e-9, t, edges[-9], edges[-1])
+    assert 1 < test / (16 / 9.4e-9) < 1.002
+    assert figures["test_ghz"] == pytest.approx(test / 1e9, rel=1e-6)
+
+    # against f0 from the AC file, above and below
     for f0 in (1.7e9, 1.71e9):
-        (tmp_path / "f0.txt").write_text(f"{f0:.6e}\n")
+        write_ac(tmp_path / "ac.dat", f0)
         code, figures, error = post("osc", "--dir", tmp_path, "--edge-ns", 70,
-                                    "--vddd", 1.2, "--f0-file", "f0.txt")
+                                    "--vddd", 1.2, "--ac-file", "ac.dat")
         assert code == 0, error
+        assert figures["f0_ghz"] == pytest.approx(f0 / 1e9, rel=1e-5)
         assert figures["test_offset_pct"] == pytest.approx(
-            100 * (16 / 9.4e-9 - f0) / f0, abs=1e-3)
-    (tmp_path / "f0.txt").write_text("-1\n")
+            100 * (test - f0) / f0, abs=2e-3)
+    (tmp_path / "ac.dat").write_text("frequency v(lp) v(lp)\n")
     code, _, error = post("osc", "--dir", tmp_path, "--edge-ns", 70,
-                          "--vddd", 1.2, "--f0-file", "f0.txt")
-    assert code == 1 and "no frequency" in error
+                          "--vddd", 1.2, "--ac-file", "ac.dat")
+    assert code == 1 and "ac.dat: header" in error
+
+
+def write_ac(path, f0):
+    """Differential output of a Q 10 resonance at f0 on a 5 MHz grid."""
+    f = np.arange(1.0e9, 2.6e9 + 1, 5e6)
+    half = bandpass(f, f0, 10.0, 3.0) / 2
+    columns = {"v(lp)": half, "v(ln)": -half}
+    header = " frequency " + " ".join(f"{name} {name}" for name in columns)
+    data = [f]
+    for value in columns.values():
+        data += [value.real, value.imag]
+    np.savetxt(path, np.column_stack(data), fmt="%.12e", header=header,
+               comments="")
 
 
 def test_osc_correction(tmp_path):
-    osc_record(tmp_path)
+    edges = osc_record(tmp_path)
+    t = np.loadtxt(tmp_path / "osc.dat", skiprows=1)[:, 0]
+    test = timing.trapezoidal_frequency(16 / 9.4e-9, t, edges[-9], edges[-1])
+
     # corrected test frequency against f0, on either side, in every range
     for f0 in (1.7e9, 1.75e9):
+        write_ac(tmp_path / "ac.dat", f0)
         for ccode in (0, 4, 5, 10, 11, 15):
-            (tmp_path / "f0.txt").write_text(f"{f0:.6e}\n")
             code, figures, error = post("osc", "--dir", tmp_path, "--edge-ns", 70, "--vddd", 1.2,
-                                        "--f0-file", "f0.txt", "--ccode", ccode)
+                                        "--ac-file", "ac.dat", "--ccode", ccode)
             assert code == 0, error
             assert figures["readout_error_pct"] == pytest.approx(
-                100 * abs(readout.factor(ccode) * 16 / 9.4e-9 - f0) / f0, abs=1e-3)
+                100 * abs(readout.factor(ccode) * test - f0) / f0, abs=2e-3)
     code, _, error = post("osc", "--dir", tmp_path, "--edge-ns", 70, "--vddd", 1.2,
                           "--ccode", 8)
-    assert code == 1 and "--f0-file" in error
+    assert code == 1 and "--ac-file" in error
     code, _, error = post("osc", "--dir", tmp_path, "--edge-ns", 70, "--vddd", 1.2,
-                          "--f0-file", "f0.txt", "--ccode", 16)
+                          "--ac-file", "ac.dat", "--ccode", 16)
     assert code == 1 and "outside" in error
 
 

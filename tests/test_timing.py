@@ -55,6 +55,42 @@ def test_too_few_edges():
         timing.settling(timing.rising_edges(t, v, 0.6), EDGE)
 
 
+# ---------------------------------------------------------------- trapezoidal rule
+def trapezoidal_lc(frequency, steps):
+    """An ideal LC oscillation stepped by the trapezoidal rule, and the
+    frequency of its upward zero crossings."""
+    omega = 2 * np.pi * frequency
+    system = np.array([[0.0, 1.0], [-omega ** 2, 0.0]])
+    state = np.array([0.0, omega])
+    t, x = [0.0], [0.0]
+    for h in steps:
+        step = np.linalg.solve(np.eye(2) - h / 2 * system,
+                               np.eye(2) + h / 2 * system)
+        state = step @ state
+        t.append(t[-1] + h)
+        x.append(state[0])
+    t, x = np.array(t), np.array(x)
+    crossings = timing.rising_edges(t, x, 0.0)
+    return t, crossings, (len(crossings) - 1) / (crossings[-1] - crossings[0])
+
+
+@pytest.mark.parametrize("steps", [np.full(6000, 20e-12),
+                                   np.random.default_rng(3).uniform(5e-12, 25e-12, 6000)])
+def test_trapezoidal_frequency_known_answer(steps):
+    t, crossings, seen = trapezoidal_lc(2.2e9, steps)
+    assert seen < 2.2e9 * 0.998
+    found = timing.trapezoidal_frequency(seen, t, crossings[0], crossings[-1])
+    assert found == pytest.approx(2.2e9, rel=2e-5)
+
+
+def test_trapezoidal_frequency_refuses_coarse_steps():
+    t = np.arange(0, 10e-9, 200e-12)
+    with pytest.raises(MeasError, match="too coarse"):
+        timing.trapezoidal_frequency(2.2e9, t, 0, 10e-9)
+    with pytest.raises(MeasError, match="time steps"):
+        timing.trapezoidal_frequency(2.2e9, t, 1e-9, 1.1e-9)
+
+
 # ---------------------------------------------------------------- ringdown
 def ringdown(t, edge, tau, amplitude=0.4):
     decay = np.where(t < edge, 1.0, np.exp(-(t - edge) / tau))
