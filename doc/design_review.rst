@@ -125,11 +125,12 @@ those reviews, and were then reviewed on their own by hand calculation and
      - major
      - Held in simulation on the first circuit (1.05 to 1.26 % below the
        Sdd21 peak at tt, commit 4cffd5f). With lna_in off at its emitters
-       and its feedback opened, the offset runs from about -0.6 % at ccode 0
-       to +0.6 % at ccode 15 over the locked corners (doc/crossings.rst).
-       The host multiplies the code's frequency by a factor for its ccode
-       range (1.005, 1.000, 0.998), and the model carries its own offset
-       into the counter's testbench.
+       and its feedback opened, the offset runs from about -0.1 % at ccode 0
+       to +0.74 % at ccode 15 over the locked corners, once the osc post
+       removes the trapezoidal rule's slowing of the simulated tank (note on
+       the host correction). The host multiplies the code's frequency by a
+       factor for its ccode range (0.999, 0.997, 0.995), and the model
+       carries its own offset into the counter's testbench.
      - readout_error row (osc bench, ccode 0, 8 and 15, three corners);
        model_test_frequency in the pending list
    * - S2
