@@ -130,8 +130,9 @@ started by hand at 03:55 with the target's own command line, into
 build/crossings/osc_fast_hot_all, and the target was stopped before its own
 copy of that stage. The crossing hot_low_hbt_wcs was added after the design
 review's finding L1 and was run by hand at commit 4f4f9aa, whose cells are
-the same, at ccode 0, 8 and 15 only. Its signal-path and readout stages were
-not run.
+the same, at ccode 0, 8 and 15 only. Its signal-path and readout stages
+were run by ``signoff sim crossings/crossings.toml gain tune noise readout
+--corner hot_low_hbt_wcs`` at commit 7b8e158, whose cells are also the same.
 
 The stages and their output folders are listed below. Every table in
 section 3 was written by ``python3 -m crossings.collect --rst FOLDER`` (with
@@ -166,6 +167,9 @@ outside its row's limits is marked missed.
    * - osc, RF input open
      - hot_low_hbt_wcs, ccode 0, 8 and 15
      - build/crossings/osc_hot_low
+   * - gain, tune, noise, readout
+     - hot_low_hbt_wcs
+     - build/crossings/signal_hot_low
 
 3 Results
 ---------
@@ -213,6 +217,12 @@ The gain, tuning and noise figures at the crossings are given below.
      - 2.147
      - 100
      - 6.101
+   * - hot_low_hbt_wcs
+     - 9.519 (missed)
+     - 1.34
+     - 2.138
+     - 100
+     - 7.421 (missed)
    * - sf
      - 14.12
      - 1.343
@@ -272,6 +282,8 @@ The readout's division ratio from a 60 mV sine at 2.3 GHz is given below.
    * - ff_passive_wcs
      - 16
    * - fs
+     - 16
+   * - hot_low_hbt_wcs
      - 16
    * - sf
      - 16
@@ -614,8 +626,11 @@ Every row holds at the crossings except the cases below, which stand in the
 pending list.
 
 * Noise figure with the HBT's wcs corner when hot: 7.46 dB at
-  fast_hot_iref22_wcs and 8.04 dB at fast_hot with wcs HBTs, against 7 dB.
-  The locked corners pair heat with bcs HBTs. No fix was made (noise_hbt_wcs).
+  fast_hot_iref22_wcs, 8.04 dB at fast_hot with wcs HBTs and 7.42 dB at
+  hot_low_hbt_wcs, against 7 dB. The locked corners pair heat with bcs
+  HBTs (noise_hbt_wcs).
+* Gain at hot_low_hbt_wcs: 9.52 dB against 10 dB, at 1.08 V and 85 C with
+  wcs HBTs (gain_hot_low_hbt_wcs).
 * Test mode when hot with slow HBTs (design review L1 and L2): at
   hot_low_hbt_wcs the oscillation settles only at 265 ns with 67 mV a side
   and 0.078 V of DAC headroom at ccode 15, and gives 113 mV a side at
@@ -626,6 +641,8 @@ pending list.
 The shorted RF input now keeps the swing within the window at every locked
 corner (238 mV at fast_hot ccode 15), where the earlier circuit gave 255 mV.
 
-Not run: the signal-path and readout stages at hot_low_hbt_wcs, its
-ccodes other than 0, 8 and 15, the crossings with a 50 ohm or shorted RF
-input, and the ring and recover benches at any crossing.
+Not run: hot_low_hbt_wcs at ccodes other than 0, 8 and 15, the crossings
+with a 50 ohm or shorted RF input (the termination is run at the locked
+corners, where the test mode's loading was shown not to depend on it), and
+the ring and recover benches at any crossing. None of these is among the
+cases that the crossing record was set to cover.
