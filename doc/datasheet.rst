@@ -27,7 +27,7 @@ The main features are listed below.
 * 100 ohm differential input and back-terminated 100 ohm differential output.
 * Test-mode oscillation settled within 200 ns of the test pin's edge, and f0
   read as a code of 2.5 MHz a step.
-* 1.08 to 1.32 V supply, -40 to 85 C, 14 mW at tt and Q code 15.
+* 1.08 to 1.32 V supply, -40 to 85 C, 14.7 mW at tt and Q code 15.
 
 2 Block diagram
 ===============
@@ -59,7 +59,7 @@ a side with a Q of 15, placed outside the IP.
      - common-emitter npn13G2 pair, 12 instances with rppd degeneration, rppd
        and MIM shunt feedback for the match, turned off at its emitters and
        its feedback opened in test mode
-     - 2 x 1.5 mA
+     - 2 x 1.8 mA
    * - qpair
      - npn13G2 pair with grounded emitters, four instances a side,
        cross-coupled through 25 fF MIM capacitors, base feed of 201 kohm
@@ -77,8 +77,9 @@ a side with a Q of 15, placed outside the IP.
      - capacitive tap and common-emitter npn13G2 pair with 50 ohm rppd loads
      - 2 x 2.5 mA
    * - bias
-     - PMOS mirror from iref and the npn reference diodes of the stages
-     - 0.15 mA
+     - PMOS mirror from iref, a copy of one lna_in instance as its reference,
+       and lna_out's reference diode
+     - 0.45 mA
    * - cml2cmos, div16
      - AC-coupled self-biased converter and a TSPC divide-by-16, on only in
        test mode
@@ -655,12 +656,13 @@ which CI prints, with its reason.
   transistors (-15.51 dBm at -40 dBm a tone, ``make iip3-transistor``), against
   -15 dBm.
 * At 85 C with wcs HBTs, corners that the sign-off corners never make, the
-  test mode starts late or holds too small a swing at ccode 8 and 15, and the
-  noise figure reaches 7.46 to 8.04 dB (Corner crossings, section 4).
-  Production test at those conditions is not supported until this is fixed.
-* The model's test frequency sits 0.1 to 0.2 % above its f0, where the
-  transistors' lies between -0.6 and +0.6 % of f0, because the model has no
-  common-mode network near 2 f0.
+  test mode starts late or holds too small a swing at ccode 8 and 15
+  (Corner crossings, section 4). Production test at those conditions is not
+  supported until this is fixed.
+* The model's test frequency sits 0.11 to 0.21 % above its f0 at tt at
+  every ccode, where the transistors' rises from +0.06 % at ccode 0 to
+  +0.53 % at ccode 15, so the model reads 0.24 % low at ccode 15. The model
+  has no term that moves the offset with the capacitor code.
 * The ringdown over mismatch at Q code 15 was recorded on an earlier circuit
   (``make mismatch``).
 * The readout co-simulation of a full 128-cycle window, transistors with

@@ -16,7 +16,8 @@ ratios), was then reviewed by hand calculation and one short simulation
 The limiter circuit that answers C2 and C9 (an uncrossed npn pair on the
 tank with a divider bias) and the switched base feed were chosen after
 those reviews, and were then reviewed on their own by hand calculation and
-15 short simulations (L1 and L2).
+15 short simulations (L1 and L2). N1 and N2 were found when the noise figure at the
+crossings was split by device.
 
 .. list-table:: Review findings and their cover.
    :header-rows: 1
@@ -310,3 +311,22 @@ those reviews, and were then reviewed on their own by hand calculation and
      - major
      - Not fixed, as L1.
      - crossing fast_hot_iref22_wcs; the crossings entry of the pending list
+   * - N1
+     - 85 C with wcs HBTs: lna_in's twelve bases drew their current from a
+       reference diode at a tenth of an instance's current, which lost a
+       quarter of it, so lna_in lost 31 % of its gm. The noise figure
+       reached 8.04 dB at fast_hot_hbt_wcs and the gain 9.52 dB at
+       hot_low_hbt_wcs.
+     - major
+     - Fixed. lna_in's reference is a copy of one instance at its current,
+       and lna_in runs at Nx=4 (note on the noise figure when hot with slow
+       HBTs).
+     - noise and gain rows; signal stage of doc/crossings.rst
+   * - N2
+     - Normal mode: qpair's 28 kohm test-mode base feed, switched off, floats
+       on its switch's capacitance and loads the pair's base through a
+       series RC at f0. It adds 0.45 to 0.5 to F - 1, which removing it in
+       a copy of the noise deck showed as 0.44 dB at fast_hot.
+     - minor
+     - Not fixed. A switch on the base side of the resistor was not tried.
+     - noise row

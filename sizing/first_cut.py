@@ -31,9 +31,9 @@ REND_HIGH = 150.0           # rhigh, ohm um for both heads
 L_SIDE      = 2.0e-9        # coil a side
 LSB_SIDE    = 0.28e-12      # one bank step a side
 OFF_SHARE   = 0.07          # off-state share of a unit's capacitance
-GM_IN_SIDE  = 30e-3         # lna_in transconductance a side
+GM_IN_SIDE  = 33e-3         # lna_in transconductance a side
 N_IN        = 6             # lna_in instances a side (balance)
-I_IN        = 0.25e-3       # per lna_in instance, Nx=2
+I_IN        = 0.30e-3       # per lna_in instance, Nx=4
 GM_RE_OUT   = 0.7           # lna_out degeneration
 N_OUT       = 9             # lna_out instances a side (balance)
 I_OUT       = 0.28e-3       # per lna_out instance, Nx=1
@@ -45,7 +45,7 @@ TAP_RATIO   = 0.7           # tank swing into lna_out
 C_TAP       = 0.40e-12      # series tap MIM
 C_IN_OUT    = 0.05e-12      # lna_out input capacitance
 N_PAIR      = 4             # pair instances a side
-MIRROR      = 10            # stage instance over reference current
+MIRROR      = 10            # lna_out instance over its reference current
 
 K_COUPLE    = 0.5           # pair coupling ratio, set by the test-mode settling
 C_BASE      = 25e-15        # pair base node a side, junctions and wiring
@@ -61,7 +61,7 @@ TEST_STEP    = 6            # more units a ccode step in test mode, from the sam
 IREF_FAST    = 22e-6 * (85 + 273.15) / (27 + 273.15) / 20e-6   # DAC scale at fast_hot against tt
 RPPD_FAST    = 0.90         # rppd at res bcs against typical
 R_SWITCH     = 100.0        # feedback switch on-resistance, 20 um PMOS at tt
-MIRROR_TRIM  = {"in": 0.94, "out": 0.70}   # ratio lost to re, ideality and mirror error, from the op
+MIRROR_TRIM  = 0.70         # lna_out ratio lost to re, ideality and mirror error, from the op
 
 
 def rppd_length(ohms, width_um):
@@ -77,7 +77,6 @@ def mim_side(farads):
 
 
 def sizes():
-    npn2 = tables.npn("tt", nx=2)
     npn1 = tables.npn("tt")
     out = []
 
@@ -89,7 +88,7 @@ def sizes():
                 f"unit {unit * 1e12:.2f} pF, window {c_high * 1e12:.2f} to {c_low * 1e12:.2f} pF a side"))
 
     # input stage
-    gm_i = npn2.at_ic(I_IN).gm
+    gm_i = 4 * npn1.at_ic(I_IN / 4).gm   # Nx=4 at the density of Nx=1
     re_in = N_IN / GM_IN_SIDE - 1 / gm_i
     out.append(("lna_in", "XRep1", "l", rppd_length(re_in, 2.0) * 1e-6,
                 f"Re {re_in:.0f} ohm, gm {gm_i * 1e3:.1f} mS an instance"))
@@ -133,11 +132,12 @@ def sizes():
                 "R_B, a 1:1 copy of a pair side, beta cancels"))
 
     # stage references
-    for key, count, current, re, nx in (("in", N_IN, I_IN, re_in, 2), ("out", N_OUT, I_OUT, re_out, 1)):
-        i_ref = current / MIRROR
-        r_emitter = (current * re + VT * math.log(MIRROR / MIRROR_TRIM[key])) / i_ref
-        out.append(("bias", f"XRe{key}", "l", rppd_length(r_emitter, 0.5) * 1e-6,
-                    f"{r_emitter / 1e3:.2f} kohm, {MIRROR}:1 at equal area"))
+    out.append(("bias", "XRein", "l", rppd_length(re_in, 2.0) * 1e-6,
+                f"Re {re_in:.0f} ohm, a 1:1 copy of one lna_in instance"))
+    i_ref = I_OUT / MIRROR
+    r_emitter = (I_OUT * re_out + VT * math.log(MIRROR / MIRROR_TRIM)) / i_ref
+    out.append(("bias", "XReout", "l", rppd_length(r_emitter, 0.5) * 1e-6,
+                f"{r_emitter / 1e3:.2f} kohm, {MIRROR}:1 at equal area"))
     return out
 
 

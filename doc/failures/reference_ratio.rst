@@ -16,3 +16,9 @@ read from the operating point (0.94 for lna_in, 0.70 for lna_out). The
 values come from ``sizing/first_cut.py``. Because both the reference current
 and the resistor follow the resistor corner, the drop and so the ratio hold
 over corners.
+
+**Later change.** lna_in's reference became a 1:1 copy of one instance at
+that instance's current (note on the noise figure when hot with slow HBTs),
+because its base current, drawn from the diode at a tenth of an instance's
+current, took a quarter of that current when hot with wcs HBTs. The Vt ln M
+drop now applies to lna_out's reference alone.
