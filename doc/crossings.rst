@@ -170,6 +170,12 @@ outside its row's limits is marked missed.
    * - gain, tune, noise, readout
      - hot_low_hbt_wcs
      - build/crossings/signal_hot_low
+   * - gain, tune, noise, after design review N1 (commit a0f7e14)
+     - the nine crossings
+     - build/crossings/signal_n1
+   * - noise, after design review N1 (commit a0f7e14)
+     - tt, fast_hot, tt_hbt_wcs, fast_hot_hbt_wcs, fast_hot_iref22_wcs
+     - build/crossings/noise_hbt_n1
 
 3 Results
 ---------
@@ -182,7 +188,10 @@ the normal-mode f0, printed by the osc bench and judged by no row here.
 3.1 Signal path
 ~~~~~~~~~~~~~~~
 
-The gain, tuning and noise figures at the crossings are given below.
+The gain, tuning and noise figures at the crossings are given below. They
+were run again after lna_in's reference and instance size changed (design
+review N1), by the target's signal-path command line into
+build/crossings/signal_n1 at commit a0f7e14.
 
 .. list-table::
    :header-rows: 1
@@ -194,62 +203,62 @@ The gain, tuning and noise figures at the crossings are given below.
      - tune_cover (%)
      - noise (dB)
    * - fast_hot_iref22_wcs
-     - 13.05
-     - 1.414
-     - 2.245
+     - 13.67
+     - 1.41
+     - 2.224
      - 100
-     - 7.464 (missed)
+     - 6.501
    * - fast_hot_low
-     - 14.74
-     - 1.415
-     - 2.252
+     - 14.99
+     - 1.411
+     - 2.233
      - 100
-     - 6.463
+     - 5.933
    * - ff_passive_wcs
-     - 11.74
-     - 1.28
-     - 2.054
+     - 12.44
+     - 1.276
+     - 2.038
      - 100
-     - 6.827
+     - 5.929
    * - fs
-     - 14.37
-     - 1.343
-     - 2.147
+     - 14.69
+     - 1.339
+     - 2.13
      - 100
-     - 6.101
+     - 5.507
    * - hot_low_hbt_wcs
-     - 9.519 (missed)
-     - 1.34
-     - 2.138
-     - 100
-     - 7.421 (missed)
-   * - sf
-     - 14.12
-     - 1.343
-     - 2.145
+     - 10.83
+     - 1.337
+     - 2.12
      - 100
      - 6.138
+   * - sf
+     - 14.42
+     - 1.339
+     - 2.128
+     - 100
+     - 5.56
    * - slow_cold_high
-     - 13.88
-     - 1.28
-     - 2.054
+     - 14.12
+     - 1.276
+     - 2.038
      - 100
-     - 5.539
+     - 5.002
    * - slow_cold_iref18_bcs
-     - 12.45
-     - 1.281
-     - 2.059
+     - 13.07
+     - 1.278
+     - 2.046
      - 100
-     - 5.248
+     - 4.601
    * - ss_passive_bcs
-     - 16.11
-     - 1.416
-     - 2.253
+     - 16.18
+     - 1.412
+     - 2.233
      - 100
-     - 5.609
+     - 5.23
 
 The noise figure is split by the HBT corner below, at the locked corners'
-other settings.
+other settings, from the same commit into build/crossings/noise_hbt_n1.
 
 .. list-table::
    :header-rows: 1
@@ -257,13 +266,15 @@ other settings.
    * - Case
      - noise (dB)
    * - fast_hot
-     - 6.744
+     - 6.275
    * - fast_hot_hbt_wcs
-     - 8.041 (missed)
+     - 6.63
+   * - fast_hot_iref22_wcs
+     - 6.501
    * - tt
-     - 6.115
+     - 5.528
    * - tt_hbt_wcs
-     - 6.702
+     - 5.745
 
 3.2 Divider
 ~~~~~~~~~~~
@@ -625,12 +636,6 @@ common-mode resonance near 2 f0 raises it at the middle codes.
 Every row holds at the crossings except the cases below, which stand in the
 pending list.
 
-* Noise figure with the HBT's wcs corner when hot: 7.46 dB at
-  fast_hot_iref22_wcs, 8.04 dB at fast_hot with wcs HBTs and 7.42 dB at
-  hot_low_hbt_wcs, against 7 dB. The locked corners pair heat with bcs
-  HBTs (noise_hbt_wcs).
-* Gain at hot_low_hbt_wcs: 9.52 dB against 10 dB, at 1.08 V and 85 C with
-  wcs HBTs (gain_hot_low_hbt_wcs).
 * Test mode when hot with slow HBTs (design review L1 and L2): at
   hot_low_hbt_wcs the oscillation settles only at 265 ns with 67 mV a side
   and 0.078 V of DAC headroom at ccode 15, and gives 113 mV a side at
@@ -640,6 +645,13 @@ pending list.
 
 The shorted RF input now keeps the swing within the window at every locked
 corner (238 mV at fast_hot ccode 15), where the earlier circuit gave 255 mV.
+
+Before lna_in's reference changed, the noise figure missed 7 dB when hot
+with wcs HBTs (7.46 dB at fast_hot_iref22_wcs, 8.04 dB at fast_hot_hbt_wcs
+and 7.42 dB at hot_low_hbt_wcs), and the gain was 9.52 dB at
+hot_low_hbt_wcs. The signal-path stage above, run after the change, meets
+every row at every crossing (note on the noise figure when hot with slow
+HBTs).
 
 Not run: hot_low_hbt_wcs at ccodes other than 0, 8 and 15, the crossings
 with a 50 ohm or shorted RF input (the termination is run at the locked
