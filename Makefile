@@ -19,9 +19,15 @@ sizing:
 	$(PYTHON) sizing/first_cut.py --check
 
 # ---------------------------------------------------------------- drawn core
-.PHONY: layout
+.PHONY: layout reduced-core
 layout:
 	$(PYTHON) layout/core.py
+
+# Magic's RC netlist of the core, and the reduced copy that the benches can
+# afford (doc/core_extraction.rst). Neither configuration reads it yet.
+reduced-core: layout
+	signoff extract signoff/core.toml core --to build/extracted/magic
+	$(PYTHON) layout/reduce.py build/extracted/magic/core.spice build/extracted/core_reduced.spice
 
 # ---------------------------------------------------------------- main job at tt
 tt-%:

@@ -647,9 +647,11 @@ which CI prints, with its reason.
 
 * The rows of the whole circuit in section 5 are judged on the schematic
   core, with the bank's wiring estimated. Only the gain row is judged
-  around the extracted core as well (gain_extracted), because one operating
-  point of the extraction takes about 100 s. On the extraction f0 sits
-  about 3 % lower at ccode 8 than on the schematic.
+  around the extracted core as well (gain_extracted). A reduced copy of the
+  extraction (Reduced extraction of the resonator core) matches it within
+  0.01 dB, but its test-mode transients still take about three times the
+  schematic's. On the extraction f0 sits about 3 % lower at ccode 8 than on
+  the schematic.
 * The loaded-Q stretch row is unmet, because Q code 15 is bounded by the
   start current with the RF input shorted and lna_out is not neutralised.
 * The IIP3 stretch row is unmet on the model (-16.06 dBm) and on the
