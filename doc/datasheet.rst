@@ -174,7 +174,7 @@ fast_hot (fast devices and passives, 1.32 V, 85 C, 22 uA).
 
 .. results begin
 
-The figures below come from ``signoff run`` on signoff/tflna.toml and signoff/core.toml (2026-12-21, commit 2872b72). Each cell holds the worst figure at that corner over the codes and mismatch samples that its row covers. The last column says whether it comes from the schematic, the extracted core, the model or the RTL.
+The figures below come from ``signoff run`` on signoff/tflna.toml and signoff/core.toml (2026-12-21, commit daa15cb). Each cell holds the worst figure at that corner over the codes and mismatch samples that its row covers. The last column says whether it comes from the schematic, the extracted core, the model or the RTL.
 
 .. list-table::
    :header-rows: 1
@@ -188,23 +188,23 @@ The figures below come from ``signoff run`` on signoff/tflna.toml and signoff/co
      - Status
    * - gain
      - at least 10 dB
-     - 14.27 dB
-     - 11.73 dB
-     - 16.38 dB
+     - 14.58 dB
+     - 12.22 dB
+     - 16.46 dB
      - schematic
      - met
    * - tune_low
      - at most 1.45 GHz
-     - 1.343 GHz
-     - 1.279 GHz
-     - 1.417 GHz
+     - 1.339 GHz
+     - 1.275 GHz
+     - 1.413 GHz
      - schematic
      - met
    * - tune_high
      - at least 1.95 GHz
-     - 2.146 GHz
-     - 2.051 GHz
-     - 2.257 GHz
+     - 2.129 GHz
+     - 2.034 GHz
+     - 2.238 GHz
      - schematic
      - met
    * - tune_cover
@@ -216,65 +216,65 @@ The figures below come from ``signoff run`` on signoff/tflna.toml and signoff/co
      - met
    * - stability
      - at least 1
-     - 8.453
-     - 7.7
-     - 7.907
+     - 8.448
+     - 7.699
+     - 7.426
      - schematic
      - met
    * - noise
      - at most 7 dB
-     - 6.115 dB
-     - 5.48 dB
-     - 6.744 dB
+     - 5.528 dB
+     - 4.856 dB
+     - 6.275 dB
      - schematic
      - met
    * - balance
      - at least 25 dB
-     - 34.85 dB (sample 29)
-     - 34.25 dB (sample 29)
-     - 35.41 dB (sample 29)
+     - 32.48 dB (sample 20)
+     - 31.68 dB (sample 20)
+     - 33.28 dB (sample 20)
      - schematic
      - met
    * - settle
      - at most 200 ns
-     - 36.84 ns (ccode=15)
-     - 101.9 ns (ccode=15)
-     - 25.42 ns (ccode=15)
+     - 37.66 ns (ccode=15)
+     - 109.9 ns (ccode=15)
+     - 26.17 ns (ccode=15)
      - schematic
      - met
    * - power
      - at most 16 mW
-     - 14 mW
+     - 14.72 mW
      - not run
      - not run
      - schematic
      - met
    * - function_tt
      - at least 10 dB
-     - 14.27 dB
+     - 14.58 dB
      - not run
      - not run
      - schematic
      - met
    * - function
      - at least 10 dB
-     - 14.27 dB
-     - 11.73 dB
-     - 16.38 dB
+     - 14.58 dB
+     - 12.22 dB
+     - 16.46 dB
      - schematic
      - met
    * - ringdown
      - at least 20 dB
-     - 88.66 dB (ccode=15)
-     - 86.54 dB (ccode=0)
-     - 80.54 dB (ccode=0)
+     - 90.55 dB (ccode=15)
+     - 86.63 dB (ccode=0)
+     - 91.09 dB (ccode=15)
      - schematic
      - met
    * - model_match
      - at most 0.5 dB
-     - 0.0662 dB
-     - 0.0498 dB
-     - 0.1037 dB
+     - 0.0612 dB
+     - 0.0461 dB
+     - 0.0969 dB
      - model against schematic
      - met
    * - logic_bench
@@ -286,7 +286,7 @@ The figures below come from ``signoff run`` on signoff/tflna.toml and signoff/co
      - met
    * - logic_code
      - at most 1 LSB
-     - 0.745 LSB
+     - 0.771 LSB
      - not run
      - not run
      - RTL
@@ -321,16 +321,16 @@ The figures below come from ``signoff run`` on signoff/tflna.toml and signoff/co
      - met
    * - iip3
      - at least -15 dBm
-     - -16.06 dBm
+     - -15.91 dBm
      - not run
      - not run
      - model against schematic
      - missed, stretch
    * - loaded_q
      - at least 18
-     - 8.278
-     - 8.257
-     - 8.309
+     - 7.747
+     - 7.791
+     - 7.596
      - schematic
      - missed, stretch
    * - readout_divide
@@ -342,23 +342,23 @@ The figures below come from ``signoff run`` on signoff/tflna.toml and signoff/co
      - met
    * - settle_50ohm
      - at most 200 ns
-     - 30.15 ns (ccode=15)
-     - 91.73 ns (ccode=15)
-     - 33.88 ns (ccode=15)
+     - 30.96 ns (ccode=15)
+     - 94.27 ns (ccode=15)
+     - 22.66 ns (ccode=15)
      - schematic
      - met
    * - test_stress
      - at most 1.6 V
-     - 1.373 V (ccode=15)
-     - 1.224 V (ccode=0)
-     - 1.512 V (ccode=15)
+     - 1.371 V (ccode=15)
+     - 1.222 V (ccode=0)
+     - 1.511 V (ccode=15)
      - schematic
      - met
    * - test_swing
      - 120 to 250 mV
-     - 206.4 mV (ccode=0)
-     - 150.6 mV (ccode=15)
-     - 237.6 mV (ccode=15)
+     - 204.3 mV (ccode=0)
+     - 148.3 mV (ccode=15)
+     - 235.7 mV (ccode=15)
      - schematic
      - met
    * - dac_headroom_test
@@ -377,16 +377,16 @@ The figures below come from ``signoff run`` on signoff/tflna.toml and signoff/co
      - met
    * - readout_error
      - at most 1 %
-     - 0.2436 % (ccode=15)
-     - 0.3101 % (ccode=15)
-     - 0.3766 % (ccode=15)
+     - 0.378 % (ccode=0)
+     - 0.2399 % (ccode=0)
+     - 0.3867 % (ccode=0)
      - schematic
      - met
    * - recover
      - at most 100 ns
-     - 8.097 ns
-     - 11.94 ns
-     - 10.32 ns
+     - 8.79 ns
+     - 9.482 ns
+     - 9.555 ns
      - schematic
      - met
    * - bank_q
@@ -398,9 +398,9 @@ The figures below come from ``signoff run`` on signoff/tflna.toml and signoff/co
      - met
    * - gain_extracted
      - at least 10 dB
-     - 13.92 dB
-     - 11.35 dB
-     - 16.11 dB
+     - 14.26 dB
+     - 11.86 dB
+     - 16.21 dB
      - extracted
      - met
 
@@ -497,9 +497,10 @@ The counter's outputs are listed in the following table.
 With lna_in off, the tank sees neither its output conductance nor its
 collector capacitance, and the pair and limiter run at a large swing, so the
 test frequency differs slightly from the amplifier's f0 (the peak of Sdd21
-in normal mode). At the three sign-off corners it sits between 0.11 % below
-and 0.74 % above f0, rising with the capacitor code and with the corner's
-speed. The host therefore takes f0 from the code as
+in normal mode). At the three sign-off corners it sits 0.17 to 0.84 % above
+f0, rising with the capacitor code and with the corner's speed, and about
+0.1 % lower with the RF input at 50 ohm than open. The host therefore takes
+f0 from the code as
 
 .. math::
 
@@ -513,28 +514,27 @@ following table with the largest error that it leaves.
 
    * - ccode
      - K
-     - Records
      - Largest error
    * - 0 to 4
      - 0.999
-     - 14
-     - 0.21 %
+     - 0.38 %
    * - 5 to 10
      - 0.997
-     - 15
-     - 0.23 %
+     - 0.30 %
    * - 11 to 15
      - 0.995
-     - 14
-     - 0.29 %
+     - 0.33 %
 
-Each factor centres the worst errors of its range. They were set by
-``python3 scripts/readout_factors.py`` from the osc records of the
-clean-clone CI run at commit 2872b72 (tt, slow_cold and fast_hot, ccode 0, 8
-and 15, RF input open and at 50 ohm) and of the crossing record on the same
-cells (fast_hot at every ccode, and the RF input shorted at ccode 0, 8 and
-15), against f0 from the tune bench at Q code 0 at each corner (``signoff
-sim signoff/tflna.toml tune --at qcode=0`` at commit 7b8e158).
+The errors are those of the osc records of the clean-clone CI run at commit
+daa15cb (tt, slow_cold and fast_hot, ccode 0, 8 and 15, RF input open and at
+50 ohm), against f0 from the tune bench at Q code 0 at each corner
+(``signoff sim signoff/tflna.toml tune --at qcode=0`` on the same cells), as
+``python3 scripts/readout_factors.py`` prints them. The factors themselves
+were set by that script, which centres the worst errors of each range, on
+the records of the cells before lna_in's reference and instance size changed
+(CI run at 2872b72 and the crossing record). Centred again on the records of
+daa15cb they would be 0.997, 0.996 and 0.995, leaving 0.18, 0.22 and
+0.33 %. They were not changed after that run.
 
 A transient under the trapezoidal rule runs an LC tank slow by about
 (ωh)²/12, which is 0.6 % at 2.2 GHz with the benches' 20 ps step. The osc
@@ -542,16 +542,15 @@ post takes this out over the periods that it measures, and reads f0 from
 the interpolated peak of the AC sweep rather than from its 5 MHz grid. The
 osc run deck at tt of commit 7b8e158, stopped at 150 ns and run with a 5 ps
 and a 20 ps step, gave the same corrected tank frequency over 100 to 150 ns
-within 0.003 % at ccode 0 and 15. The earlier
-factors (1.005, 1.000 and 0.998) had been set without either correction and
-left up to 0.74 % of error.
+within 0.003 % at ccode 0 and 15. The first factors (1.005, 1.000 and
+0.998) had been set without either correction.
 
 The row readout_error of section 5 holds the corrected test frequency within
-1 % of f0 at ccode 0, 8 and 15 at every corner. At the crossings, with f0
-from the tune bench at Q code 0 at each crossing (same commit) and the osc
-records of the crossing run, the error stays within 0.61 % at ccode 0 and
-reaches 1.12 % at ccode 15 at fast_hot_iref22_wcs, where the test swing is
-also short of its window (design review L2).
+1 % of f0 at ccode 0, 8 and 15 at every corner. At the crossings, on the
+cells before lna_in's change, the error with the present factors stayed
+within 0.61 % at ccode 0 and reached 1.12 % at ccode 15 at
+fast_hot_iref22_wcs, where the test swing is also short of its window
+(design review L2).
 
 7.3 Readout co-simulation
 -------------------------
@@ -661,10 +660,10 @@ which CI prints, with its reason.
   test mode starts late or holds too small a swing at ccode 8 and 15
   (Corner crossings, section 4). Production test at those conditions is not
   supported until this is fixed.
-* The model's test frequency sits 0.11 to 0.21 % above its f0 at tt at
-  every ccode, where the transistors' rises from +0.06 % at ccode 0 to
-  +0.53 % at ccode 15, so the model reads 0.24 % low at ccode 15. The model
-  has no term that moves the offset with the capacitor code.
+* The model's test frequency at tt lies 0.07 % below the transistors' at
+  ccode 0, level with it at ccode 8 and 0.26 % below at ccode 15 (CI run at
+  daa15cb). The model has no term that moves the offset with the capacitor
+  code as the transistors' does.
 * The ringdown over mismatch at Q code 15 was recorded on an earlier circuit
   (``make mismatch``).
 * The readout co-simulation of a full 128-cycle window, transistors with

@@ -27,41 +27,41 @@ over -40 to 85 C.
 ## Results
 
 <!-- results begin -->
-The figures below were made by `signoff run` on signoff/tflna.toml and signoff/core.toml (2026-12-21, commit 2872b72). Each is the worst over the corners, codes and mismatch samples that its row covers, with where it fell and whether it comes from the schematic, the extracted core, the model or the RTL.
+The figures below were made by `signoff run` on signoff/tflna.toml and signoff/core.toml (2026-12-21, commit daa15cb). Each is the worst over the corners, codes and mismatch samples that its row covers, with where it fell and whether it comes from the schematic, the extracted core, the model or the RTL.
 
 | Row | Worst figure | Limit | Status | Bench |
 |---|---|---|---|---|
-| gain (binding) | 11.73 dB (slow_cold, schematic) | at least 10 dB | met | gain |
-| tune_low (binding) | 1.417 GHz (fast_hot, schematic) | at most 1.45 GHz | met | tune |
-| tune_high (binding) | 2.051 GHz (slow_cold, schematic) | at least 1.95 GHz | met | tune |
+| gain (binding) | 12.22 dB (slow_cold, schematic) | at least 10 dB | met | gain |
+| tune_low (binding) | 1.413 GHz (fast_hot, schematic) | at most 1.45 GHz | met | tune |
+| tune_high (binding) | 2.034 GHz (slow_cold, schematic) | at least 1.95 GHz | met | tune |
 | tune_cover (binding) | 100 % (tt, schematic) | at least 100 % | met | tune |
-| stability (binding) | 7.7  (slow_cold, schematic) | at least 1  | met | stab |
-| noise (binding) | 6.744 dB (fast_hot, schematic) | at most 7 dB | met | noise |
-| balance (binding) | 34.25 dB (slow_cold sample 29, schematic) | at least 25 dB | met | mm |
-| settle (binding) | 101.9 ns (slow_cold ccode=15, schematic) | at most 200 ns | met | osc |
-| power (binding) | 14 mW (tt, schematic) | at most 16 mW | met | power |
-| function_tt (binding) | 14.27 dB (tt, schematic) | at least 10 dB | met | chain |
-| function (binding) | 11.73 dB (slow_cold, schematic) | at least 10 dB | met | chain |
-| ringdown (binding) | 80.54 dB (fast_hot ccode=0, schematic) | at least 20 dB | met | ring |
-| model_match (binding) | 0.1037 dB (fast_hot, model against schematic) | at most 0.5 dB | met | model |
+| stability (binding) | 7.426  (fast_hot, schematic) | at least 1  | met | stab |
+| noise (binding) | 6.275 dB (fast_hot, schematic) | at most 7 dB | met | noise |
+| balance (binding) | 31.68 dB (slow_cold sample 20, schematic) | at least 25 dB | met | mm |
+| settle (binding) | 109.9 ns (slow_cold ccode=15, schematic) | at most 200 ns | met | osc |
+| power (binding) | 14.72 mW (tt, schematic) | at most 16 mW | met | power |
+| function_tt (binding) | 14.58 dB (tt, schematic) | at least 10 dB | met | chain |
+| function (binding) | 12.22 dB (slow_cold, schematic) | at least 10 dB | met | chain |
+| ringdown (binding) | 86.63 dB (slow_cold ccode=0, schematic) | at least 20 dB | met | ring |
+| model_match (binding) | 0.0969 dB (fast_hot, model against schematic) | at most 0.5 dB | met | model |
 | logic_bench (binding) | 0  (tt, RTL) | at most 0  | met | logic |
-| logic_code (binding) | 0.745 LSB (tt, RTL) | at most 1 LSB | met | logic |
+| logic_code (binding) | 0.771 LSB (tt, RTL) | at most 1 LSB | met | logic |
 | logic_reset (binding) | 0  (tt, RTL) | at most 0  | met | logic |
 | flow_drc (binding) | 0  (tt, routed counter) | at most 0  | met | flow |
 | flow_setup (binding) | 3.639 ns (tt, routed counter) | at least 0 ns | met | flow |
 | flow_hold (binding) | 0.1212 ns (tt, routed counter) | at least 0 ns | met | flow |
-| iip3 (stretch) | -16.06 dBm (tt, model against schematic) | at least -15 dBm | missed | model |
-| loaded_q (stretch) | 8.257  (slow_cold, schematic) | at least 18  | missed | qmax |
+| iip3 (stretch) | -15.91 dBm (tt, model against schematic) | at least -15 dBm | missed | model |
+| loaded_q (stretch) | 7.596  (fast_hot, schematic) | at least 18  | missed | qmax |
 | readout_divide (own) | 16  (tt, schematic) | 15.9 to 16.1  | met | readout |
-| settle_50ohm (own) | 91.73 ns (slow_cold ccode=15, schematic) | at most 200 ns | met | osc50 |
-| test_stress (own) | 1.512 V (fast_hot ccode=15, schematic) | at most 1.6 V | met | osc |
-| test_swing (own) | 237.6 mV (fast_hot ccode=15, schematic) | 120 to 250 mV | met | osc |
+| settle_50ohm (own) | 94.27 ns (slow_cold ccode=15, schematic) | at most 200 ns | met | osc50 |
+| test_stress (own) | 1.511 V (fast_hot ccode=15, schematic) | at most 1.6 V | met | osc |
+| test_swing (own) | 235.7 mV (fast_hot ccode=15, schematic) | 120 to 250 mV | met | osc |
 | dac_headroom_test (own) | 0.1158 V (slow_cold ccode=8, schematic) | at least 0.1 V | met | osc |
 | dac_headroom_normal (own) | 0.1226 V (slow_cold, schematic) | at least 0.1 V | met | power |
-| readout_error (own) | 0.3766 % (fast_hot ccode=15, schematic) | at most 1 % | met | osc |
-| recover (own) | 11.94 ns (slow_cold, schematic) | at most 100 ns | met | recover |
+| readout_error (own) | 0.3867 % (fast_hot ccode=0, schematic) | at most 1 % | met | osc |
+| recover (own) | 9.555 ns (fast_hot, schematic) | at most 100 ns | met | recover |
 | bank_q (own) | 19.43  (slow_cold, extracted) | at least 18.5  | met | core_bank |
-| gain_extracted (own) | 11.35 dB (slow_cold, extracted) | at least 10 dB | met | gain_drawn |
+| gain_extracted (own) | 11.86 dB (slow_cold, extracted) | at least 10 dB | met | gain_drawn |
 <!-- results end -->
 
 The datasheet, doc/datasheet.rst, gives the ports, operating conditions,
