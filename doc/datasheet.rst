@@ -653,9 +653,10 @@ which CI prints, with its reason.
   the schematic.
 * The loaded-Q stretch row is unmet, because Q code 15 is bounded by the
   start current with the RF input shorted and lna_out is not neutralised.
-* The IIP3 stretch row is unmet on the model (-16.06 dBm) and on the
-  transistors (-15.51 dBm at -40 dBm a tone, ``make iip3-transistor``), against
-  -15 dBm.
+* The IIP3 stretch row is unmet on the model (-15.91 dBm in the CI run at
+  daa15cb) and was unmet on the transistors before lna_in's change
+  (-15.51 dBm at -40 dBm a tone, ``make iip3-transistor`` at 0840b34),
+  against -15 dBm.
 * At 85 C with wcs HBTs, corners that the sign-off corners never make, the
   test mode starts late or holds too small a swing at ccode 8 and 15
   (Corner crossings, section 4). Production test at those conditions is not
@@ -668,4 +669,6 @@ which CI prints, with its reason.
   (``make mismatch``).
 * The readout co-simulation of a full 128-cycle window, transistors with
   fcount in Icarus, is a recorded make target (``make readout-cosim``).
+* A clean-clone CI run takes about 48 minutes against the 30 that it aims
+  at (note "CI over its 30-minute aim").
 
