@@ -665,8 +665,6 @@ which CI prints, with its reason.
   ccode 0, level with it at ccode 8 and 0.26 % below at ccode 15 (CI run at
   daa15cb). The model has no term that moves the offset with the capacitor
   code as the transistors' does.
-* The ringdown over mismatch at Q code 15 was recorded on an earlier circuit
-  (``make mismatch``).
 * The readout co-simulation of a full 128-cycle window, transistors with
   fcount in Icarus, is a recorded make target (``make readout-cosim``).
 * A clean-clone CI run takes about 48 minutes against the 30 that it aims

@@ -11,6 +11,10 @@ against the start current on each part. The stability and ringdown rows are
 judged at nominal only, so this record runs both at Q code 15 on the
 mismatch samples that the balance row uses at fast_hot (seeds 1 to 30).
 
+Sections 2 to 6 record the runs on earlier circuits. Section 7 holds the
+whole record on the present cells, and its figures are the ones that
+stand.
+
 The capacitor code is ccode 0, the highest f0, where the coil's loss is
 least and the pair current sits closest to the start current at fast_hot.
 The RF input is at 50 ohm and shorted. lna_in loads each tank node by about
@@ -250,3 +254,118 @@ start current. The stability part was run again on that commit with
 samples was 6.95, at sample 23, and the greatest 8.17, against 1.098 for
 the same sample on the earlier circuit. The ringdown part and the shorted
 input were not run again.
+
+7 Present circuit, every sample
+-------------------------------
+
+``make mismatch CROSS_JOBS=4`` was run on 2026-12-21 at commit 416638a,
+whose cells are those of the clean-clone CI run at daa15cb (lna_in biased
+from a copy of one instance, at Nx=4). stab_code now drives each port pair
+differentially, once at the input and once at the output, which gives the
+same differential two-port as the four single-ended drives. ring_source ran
+on all 30 samples at both terminations, 60 runs. The held envelope strayed
+at most 0.14 % from its mean over the 20 ns before test fell in every run.
+
+.. list-table:: Worst figures at fast_hot, ccode 0, Q code 15, 30 samples.
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Worst
+     - Sample
+     - Limit
+   * - Least mu
+     - 5.832
+     - 29
+     - at least 1
+   * - Least ringdown, RF input at 50 ohm
+     - 35.4 dB
+     - 2
+     - at least 20 dB
+   * - Least ringdown, RF input shorted
+     - 56.9 dB
+     - 2
+     - at least 20 dB
+
+mu lies between 5.83 and 8.19 over the samples. The median ringdown is
+45.5 dB at 50 ohm and 67.3 dB shorted. The ten samples with the least mu
+are listed below.
+
+.. list-table:: The ten samples with the least mu.
+   :header-rows: 1
+   :widths: 16 16 17 17 17 17
+
+   * - Sample
+     - mu
+     - Decay, 50 ohm
+     - Held, 50 ohm
+     - Decay, shorted
+     - Held, shorted
+   * - 29
+     - 5.832
+     - 41.2 dB
+     - 359 mV
+     - 62.8 dB
+     - 360 mV
+   * - 8
+     - 6.100
+     - 48.6 dB
+     - 379 mV
+     - 69.4 dB
+     - 379 mV
+   * - 24
+     - 6.327
+     - 39.4 dB
+     - 408 mV
+     - 60.3 dB
+     - 409 mV
+   * - 21
+     - 6.460
+     - 43.0 dB
+     - 392 mV
+     - 64.1 dB
+     - 392 mV
+   * - 7
+     - 6.741
+     - 44.6 dB
+     - 370 mV
+     - 65.8 dB
+     - 370 mV
+   * - 28
+     - 6.775
+     - 62.4 dB
+     - 387 mV
+     - 83.9 dB
+     - 388 mV
+   * - 18
+     - 7.148
+     - 41.4 dB
+     - 386 mV
+     - 62.1 dB
+     - 386 mV
+   * - 25
+     - 7.172
+     - 40.1 dB
+     - 356 mV
+     - 61.4 dB
+     - 357 mV
+   * - 13
+     - 7.188
+     - 38.7 dB
+     - 349 mV
+     - 60.5 dB
+     - 350 mV
+   * - 1
+     - 7.339
+     - 41.1 dB
+     - 354 mV
+     - 62.7 dB
+     - 355 mV
+
+Every run meets both limits. On the present circuit the shorted input gives
+the larger decay in every sample, unlike the earlier circuit, because Q
+code 15 was set below the start current with the input shorted (design
+review, C11) and lna_in now loads the tank more with a 50 ohm source.
+The figures were taken from the post logs of build/crossings/stab_q15 and
+build/crossings/ring_q15 (``python3 -m crossings.collect`` lists them all).
+
