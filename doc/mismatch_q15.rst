@@ -363,9 +363,9 @@ are listed below.
      - 355 mV
 
 Every run meets both limits. On the present circuit the shorted input gives
-the larger decay in every sample, unlike the earlier circuit, because Q
-code 15 was set below the start current with the input shorted (design
-review, C11) and lna_in now loads the tank more with a 50 ohm source.
+the larger decay in every sample, where the earlier circuit gave the smaller
+decay shorted on its four samples with the least mu. The cause was not
+separated in simulation.
 The figures were taken from the post logs of build/crossings/stab_q15 and
 build/crossings/ring_q15 (``python3 -m crossings.collect`` lists them all).
 
