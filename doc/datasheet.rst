@@ -557,13 +557,30 @@ fast_hot_iref22_wcs, where the test swing is also short of its window
 
 ``make readout-cosim`` runs the whole test-mode readout at tt in ngspice,
 the transistor-level tflna with fcount in Icarus through d_cosim, with the
-RF input open at ccode 8. A short run of the deck with a 100 MHz refclk and
-a 16-cycle window (``make readout-cosim-short``, cells of commit c218c36)
-read code 16 with valid high and a matching tdo frame, against 15.88 from
-the fdiv edges in the waveform. The full run with a 20 MHz refclk and a
-128-cycle window (about 7.8 us of transient) was started on the same cells
-and had not finished when this datasheet was written, so it has no recorded
-result yet.
+RF input open at ccode 8. The full run, with a 20 MHz refclk and a 128-cycle
+window (7.77 us of transient), was made on the cells of commit 7391a31,
+before lna_in's reference and instance size changed. It took about 4.5 hours
+on one core of a shared machine. Its result is given below.
+
+.. list-table:: Full readout co-simulation at tt, ccode 8.
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Code on code[9:0]
+     - 635
+   * - Code from the fdiv edges in the waveform
+     - 635.22
+   * - Code in the tdo frame after its start bit
+     - 635, matching the parallel code
+   * - valid
+     - high, 7.08 us after the run's start
+   * - Test frequency, 16 times fdiv
+     - 1.5875 GHz
+
+A short run of the same deck with a 100 MHz refclk and a 16-cycle window
+(``make readout-cosim-short``, cells of commit c218c36) read code 16
+against 15.88.
 
 8 Behavioural model
 ===================
@@ -665,8 +682,6 @@ which CI prints, with its reason.
   ccode 0, level with it at ccode 8 and 0.26 % below at ccode 15 (CI run at
   daa15cb). The model has no term that moves the offset with the capacitor
   code as the transistors' does.
-* The readout co-simulation of a full 128-cycle window, transistors with
-  fcount in Icarus, is a recorded make target (``make readout-cosim``).
 * A clean-clone CI run takes about 48 minutes against the 30 that it aims
   at (note "CI over its 30-minute aim").
 
