@@ -559,7 +559,7 @@ fast_hot_iref22_wcs, where the test swing is also short of its window
 the transistor-level tflna with fcount in Icarus through d_cosim, with the
 RF input open at ccode 8. The full run, with a 20 MHz refclk and a 128-cycle
 window (7.77 us of transient), was made on the cells of commit 7391a31,
-before lna_in's reference and instance size changed. It took about 4.5 hours
+before lna_in's reference and instance size changed. It took 4 hours 24 minutes
 on one core of a shared machine. Its result is given below.
 
 .. list-table:: Full readout co-simulation at tt, ccode 8.
