@@ -19,18 +19,23 @@ sizing:
 	$(PYTHON) sizing/first_cut.py --check
 
 # ---------------------------------------------------------------- drawn core
-.PHONY: layout reduced-core
+.PHONY: layout extracted
 layout:
 	$(PYTHON) layout/core.py
 
-# Magic's RC netlist of the core, and the reduced copy that the benches can
-# afford (doc/core_extraction.rst). Neither configuration reads it yet.
-reduced-core: layout
-	signoff extract signoff/core.toml core --to build/extracted/magic
-	$(PYTHON) layout/reduce.py build/extracted/magic/core.spice build/extracted/core_reduced.spice
+# Magic's RC netlist of the core, the reduced copy that every bench of
+# signoff/tflna.toml simulates (doc/core_extraction.rst), and the probe lists
+# that the benches take from it. signoff/core.toml names no extracted
+# netlist, so signoff extract writes Magic's own.
+EXTRACTED := build/extracted
+
+extracted: layout
+	signoff extract signoff/core.toml core --out $(EXTRACTED)/log --to $(EXTRACTED)/magic
+	$(PYTHON) layout/reduce.py $(EXTRACTED)/magic/core.spice $(EXTRACTED)/core_reduced.spice
+	$(PYTHON) layout/probes.py $(EXTRACTED)/core_reduced.spice $(EXTRACTED)/core_probes.ctl
 
 # ---------------------------------------------------------------- main job at tt
-tt-%:
+tt-%: extracted
 	signoff sim $(CONFIG) $* --corner tt
 
 main: $(addprefix tt-,$(BENCHES))
@@ -45,7 +50,7 @@ results:
 TT_SIM := signoff sim $(CONFIG)
 
 .PHONY: plots
-plots: layout
+plots: extracted
 	$(TT_SIM) tune --corner tt
 	$(TT_SIM) qsweep --corner tt
 	$(TT_SIM) nfsweep --corner tt
@@ -133,7 +138,7 @@ signoff-core:
 signoff-tflna:
 	signoff run $(CONFIG)
 
-check: test layout signoff
+check: test extracted signoff
 
 clean:
 	rm -rf build

@@ -7,7 +7,7 @@ tflna chain: transducer gain of a small tone through the whole circuit
 
 .param ccode=8 qcode=8 test=0
 .include benches/fixture.spice
-Vtest  tests 0     {vdd*test}
+Vtest  tests 0     {vddd*test}
 
 * ---------------------------------------------------------------- source and load
 Vsp    sp    0     dc 0 ac 0.5  sin(0  1m 1.6e9)

@@ -5,7 +5,7 @@
 
 * ---------------------------------------------------------------- supplies
 Vdd    vdd   0     {vdd}
-Vddd   vddd  0     {vdd}
+Vddd   vddd  0     {vddd}
 
 * ---------------------------------------------------------------- reference
 * PTAT current sunk from the pin, with a 10 Mohm source impedance beside it.
@@ -13,14 +13,14 @@ Bref   iref  0     I = iref27*(temper+273.15)/300.15
 Rref   iref  0     10meg
 
 * ---------------------------------------------------------------- codes
-Vc0    c0s   0     {vdd*(floor(ccode/1)-2*floor(ccode/2))}
-Vc1    c1s   0     {vdd*(floor(ccode/2)-2*floor(ccode/4))}
-Vc2    c2s   0     {vdd*(floor(ccode/4)-2*floor(ccode/8))}
-Vc3    c3s   0     {vdd*(floor(ccode/8)-2*floor(ccode/16))}
-Vq0    q0s   0     {vdd*(floor(qcode/1)-2*floor(qcode/2))}
-Vq1    q1s   0     {vdd*(floor(qcode/2)-2*floor(qcode/4))}
-Vq2    q2s   0     {vdd*(floor(qcode/4)-2*floor(qcode/8))}
-Vq3    q3s   0     {vdd*(floor(qcode/8)-2*floor(qcode/16))}
+Vc0    c0s   0     {vddd*(floor(ccode/1)-2*floor(ccode/2))}
+Vc1    c1s   0     {vddd*(floor(ccode/2)-2*floor(ccode/4))}
+Vc2    c2s   0     {vddd*(floor(ccode/4)-2*floor(ccode/8))}
+Vc3    c3s   0     {vddd*(floor(ccode/8)-2*floor(ccode/16))}
+Vq0    q0s   0     {vddd*(floor(qcode/1)-2*floor(qcode/2))}
+Vq1    q1s   0     {vddd*(floor(qcode/2)-2*floor(qcode/4))}
+Vq2    q2s   0     {vddd*(floor(qcode/4)-2*floor(qcode/8))}
+Vq3    q3s   0     {vddd*(floor(qcode/8)-2*floor(qcode/16))}
 Rc0    c0s   c0    1k
 Rc1    c1s   c1    1k
 Rc2    c2s   c2    1k
@@ -33,7 +33,6 @@ Rtest  tests test  1k
 
 * ---------------------------------------------------------------- device
 .include cells/tflna.spice
-.include cells/core.spice
 Xdut   inp inn outp outn c0 c1 c2 c3 q0 q1 q2 q3 test iref fdiv vdd vddd 0 tflna
 Cfdiv  fdiv  0     50f
 

@@ -11,7 +11,7 @@ tflna iip3: two-tone third-order intercept through the whole chain
 .param ccode=8 qcode=8 test=0
 .param low=-40 high=-30 spacing=10e6 settle=40n
 .include benches/fixture.spice
-Vtest  tests 0     {vdd*test}
+Vtest  tests 0     {vddd*test}
 
 * ---------------------------------------------------------------- control copies
 .csparam spacing={spacing}

@@ -7,7 +7,7 @@ tflna noise: noise figure at f0, ccode 8, default Q code
 
 .param ccode=8 qcode=8 test=0
 .include benches/fixture.spice
-Vtest  tests 0     {vdd*test}
+Vtest  tests 0     {vddd*test}
 
 * ---------------------------------------------------------------- source and load
 Vin    sp    sn    dc 0 ac 1

@@ -8,18 +8,14 @@ tflna power: supply power and DAC headroom in normal mode
 .param ccode=15 qcode=15 test=0
 .include benches/fixture.spice
 .include benches/ports.spice
-Vtest  tests 0     {vdd*test}
+Vtest  tests 0     {vddd*test}
 
 .control
 set wr_singlescale
 set wr_vecnames
 
 * ---------------------------------------------------------------- probes
-set dac = ( v(vdd) v(xdut.xcore.xdac.dfix)
-+           v(xdut.xcore.xdac.dq0) v(xdut.xcore.xdac.dq1) v(xdut.xcore.xdac.dq2) v(xdut.xcore.xdac.dq3)
-+           v(xdut.xcore.xdac.dc0) v(xdut.xcore.xdac.dc1) v(xdut.xcore.xdac.dc2) v(xdut.xcore.xdac.dc3)
-+           v(xdut.xcore.xdac.dt0) v(xdut.xcore.xdac.dt1) v(xdut.xcore.xdac.dt2) v(xdut.xcore.xdac.dt3)
-+           v(xdut.xcore.xdac.dtest) v(xdut.xcore.xdac.dlim) )
+source $ROOT/build/extracted/core_probes.ctl
 save v(vddd) i(vdd) i(vddd) $dac
 
 * ---------------------------------------------------------------- power

@@ -6,7 +6,7 @@ tflna qmax: loaded Q at Q code 15
 .param ccode=0 qcode=15 test=0
 .include benches/fixture.spice
 .include benches/ports.spice
-Vtest  tests 0     {vdd*test}
+Vtest  tests 0     {vddd*test}
 
 .control
 set wr_singlescale

@@ -45,7 +45,7 @@ Vq0    q0s   0     dc {bit(qto, 1)} pwl(0 {bit(qfrom, 1)} {step} {bit(qfrom, 1)}
 Vq1    q1s   0     dc {bit(qto, 2)} pwl(0 {bit(qfrom, 2)} {step} {bit(qfrom, 2)} {step+edge} {bit(qto, 2)} {back} {bit(qto, 2)} {back+edge} {bit(qfrom, 2)})
 Vq2    q2s   0     dc {bit(qto, 4)} pwl(0 {bit(qfrom, 4)} {step} {bit(qfrom, 4)} {step+edge} {bit(qto, 4)} {back} {bit(qto, 4)} {back+edge} {bit(qfrom, 4)})
 Vq3    q3s   0     dc {bit(qto, 8)} pwl(0 {bit(qfrom, 8)} {step} {bit(qfrom, 8)} {step+edge} {bit(qto, 8)} {back} {bit(qto, 8)} {back+edge} {bit(qfrom, 8)})
-Vtest  tests 0     {vdd*test}
+Vtest  tests 0     {vddd*test}
 Rc0    c0s   c0    1k
 Rc1    c1s   c1    1k
 Rc2    c2s   c2    1k

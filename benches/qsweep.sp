@@ -6,7 +6,7 @@ tflna qsweep: Sdd21 over the 16 Q codes at ccode 8
 .param ccode=8 qcode=0 test=0
 .include benches/fixture.spice
 .include benches/ports.spice
-Vtest  tests 0     {vdd*test}
+Vtest  tests 0     {vddd*test}
 
 .control
 set wr_singlescale

@@ -16,7 +16,7 @@ tflna readout_cosim: test-mode readout through fcount in Icarus
 
 * ---------------------------------------------------------------- test pin and kick
 * The 1 fC kick starts the symmetric tank, as in benches/testmode.spice.
-Vtest  tests 0     pwl(0 0 {edge} 0 {edge+100p} {vdd})
+Vtest  tests 0     pwl(0 0 {edge} 0 {edge+100p} {vddd})
 Vkick  kick  0     pwl(0 0 {edge} 0 {edge+100p} 1)
 Ckick  kick  xdut.tp 1f
 

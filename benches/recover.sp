@@ -10,7 +10,7 @@ tflna recover: gain recovery after the test pin falls
 .include benches/fixture.spice
 
 * ---------------------------------------------------------------- test pin
-Vtest  tests 0     pwl(0 0 {edge} 0 {edge+100p} {vdd} {release} {vdd} {release+100p} 0)
+Vtest  tests 0     pwl(0 0 {edge} 0 {edge+100p} {vddd} {release} {vddd} {release+100p} 0)
 
 * ---------------------------------------------------------------- source and load
 * 2 mV differential, -53 dBm available as in the chain bench. Its third-order

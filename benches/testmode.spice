@@ -11,7 +11,7 @@
 .include benches/fixture.spice
 
 * ---------------------------------------------------------------- test pin and kick
-Vtest  tests 0     pwl(0 0 {edge} 0 {edge+100p} {vdd})
+Vtest  tests 0     pwl(0 0 {edge} 0 {edge+100p} {vddd})
 Vkick  kick  0     pwl(0 0 {edge} 0 {edge+100p} 1)
 Ckick  kick  xdut.tp 1f
 
@@ -46,31 +46,8 @@ alter rsn = $&rtest
 * Collectors and the divided output
 set tank = ( v(fdiv) v(xdut.tp) v(xdut.tn) v(outp) v(outn) )
 
-* Bank switches: drain and source of every unit, then the four gates
-set bank = ( v(xdut.xcore.xbank.xu0_0.a) v(xdut.xcore.xbank.xu0_0.b)
-+            v(xdut.xcore.xbank.xu1_0.a) v(xdut.xcore.xbank.xu1_0.b)
-+            v(xdut.xcore.xbank.xu1_1.a) v(xdut.xcore.xbank.xu1_1.b)
-+            v(xdut.xcore.xbank.xu2_0.a) v(xdut.xcore.xbank.xu2_0.b)
-+            v(xdut.xcore.xbank.xu2_1.a) v(xdut.xcore.xbank.xu2_1.b)
-+            v(xdut.xcore.xbank.xu2_2.a) v(xdut.xcore.xbank.xu2_2.b)
-+            v(xdut.xcore.xbank.xu2_3.a) v(xdut.xcore.xbank.xu2_3.b)
-+            v(xdut.xcore.xbank.xu3_0.a) v(xdut.xcore.xbank.xu3_0.b)
-+            v(xdut.xcore.xbank.xu3_1.a) v(xdut.xcore.xbank.xu3_1.b)
-+            v(xdut.xcore.xbank.xu3_2.a) v(xdut.xcore.xbank.xu3_2.b)
-+            v(xdut.xcore.xbank.xu3_3.a) v(xdut.xcore.xbank.xu3_3.b)
-+            v(xdut.xcore.xbank.xu3_4.a) v(xdut.xcore.xbank.xu3_4.b)
-+            v(xdut.xcore.xbank.xu3_5.a) v(xdut.xcore.xbank.xu3_5.b)
-+            v(xdut.xcore.xbank.xu3_6.a) v(xdut.xcore.xbank.xu3_6.b)
-+            v(xdut.xcore.xbank.xu3_7.a) v(xdut.xcore.xbank.xu3_7.b)
-+            v(xdut.xcore.xbank.g0) v(xdut.xcore.xbank.g1)
-+            v(xdut.xcore.xbank.g2) v(xdut.xcore.xbank.g3) )
-
-* DAC copies: the supply, then every drain
-set dac = ( v(vdd) v(xdut.xcore.xdac.dfix)
-+           v(xdut.xcore.xdac.dq0) v(xdut.xcore.xdac.dq1) v(xdut.xcore.xdac.dq2) v(xdut.xcore.xdac.dq3)
-+           v(xdut.xcore.xdac.dc0) v(xdut.xcore.xdac.dc1) v(xdut.xcore.xdac.dc2) v(xdut.xcore.xdac.dc3)
-+           v(xdut.xcore.xdac.dt0) v(xdut.xcore.xdac.dt1) v(xdut.xcore.xdac.dt2) v(xdut.xcore.xdac.dt3)
-+           v(xdut.xcore.xdac.dtest) v(xdut.xcore.xdac.dlim) )
+* Bank switches and DAC copies, named as in the extraction that is simulated
+source $ROOT/build/extracted/core_probes.ctl
 
 * ---------------------------------------------------------------- test mode
 * A 20 ps step keeps 25 points a cycle at 2 GHz. The run pauses at 300 ns

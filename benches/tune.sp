@@ -6,7 +6,7 @@ tflna tune: f0 and -3 dB band over the 16 capacitor codes
 .param ccode=0 qcode=8 test=0
 .include benches/fixture.spice
 .include benches/ports.spice
-Vtest  tests 0     {vdd*test}
+Vtest  tests 0     {vddd*test}
 
 .control
 set wr_singlescale

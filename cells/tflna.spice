@@ -3,16 +3,14 @@
 * ============================================================================
 * The coils are lumped models outside the core and never drawn.
 
-.subckt tflna inp inn outp outn c0 c1 c2 c3 q0 q1 q2 q3 test iref fdiv vdd vddd vss core_wire=40f
+.subckt tflna inp inn outp outn c0 c1 c2 c3 q0 q1 q2 q3 test iref fdiv vdd vddd vss
 
 * ---------------------------------------------------------------- tank
-* core_wire is the bank's wiring, estimated while the core is simulated as a
-* schematic. A deck that takes the extracted core sets it to zero, and only
-* the 30 fF of routing outside the core stays.
+* Routing outside the drawn core
 XL1    vdd  tp   coil
 XL2    vdd  tn   coil
-XWtp   tp   vss  cparasitic c={30f + core_wire}
-XWtn   tn   vss  cparasitic c={30f + core_wire}
+XWtp   tp   vss  cparasitic c=30f
+XWtn   tn   vss  cparasitic c=30f
 
 * ---------------------------------------------------------------- signal path
 Xbias  iref vref_in vref_out gdac vdd vss                   bias

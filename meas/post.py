@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from layout import probes
 from meas import peak, readout, sparams, stability, stress, timing
 from meas.coverage import coverage
 from meas.sparams import db
@@ -34,13 +35,6 @@ BOTH        = ("d1", "d2")       # drives for the differential two-port
 TANK_P      = "v(xdut.tp)"
 TANK_N      = "v(xdut.tn)"
 COLLECTORS  = [TANK_P, TANK_N, "v(outp)", "v(outn)"]
-BANK_UNITS  = [(bit, unit) for bit in range(4) for unit in range(2 ** bit)]
-BANK_NODES  = [f"v(xdut.xcore.xbank.xu{bit}_{unit}.{node})"
-               for bit, unit in BANK_UNITS for node in "ab"]
-BANK_GATES  = [f"v(xdut.xcore.xbank.g{bit})" for bit in range(4)]
-DAC_DRAINS  = [f"v(xdut.xcore.xdac.{drain})" for drain in
-               ["dfix", "dq0", "dq1", "dq2", "dq3", "dc0", "dc1", "dc2", "dc3",
-                "dt0", "dt1", "dt2", "dt3", "dtest", "dlim"]]
 
 
 # ---------------------------------------------------------------- inputs
@@ -165,22 +159,22 @@ def normal_f0(path):
     return peak.find(f, db(plus - minus)).f0
 
 
-def bank_stress(path):
+def bank_stress(path, netlist=probes.NETLIST):
     """Worst voltage between drain, source, gate and body (at vss) of any
-    bank switch."""
-    t, nodes = waves(path, BANK_NODES + BANK_GATES)
+    bank switch of the extracted core."""
+    switches = [[probes.vector(net) for net in switch]
+                for switch in probes.bank_switches(netlist)]
+    t, nodes = waves(path, list(dict.fromkeys(sum(switches, []))))
     body = np.zeros_like(t)
     return max(stress.across(t, np.column_stack(
-        [nodes[f"v(xdut.xcore.xbank.xu{bit}_{unit}.a)"],
-         nodes[f"v(xdut.xcore.xbank.xu{bit}_{unit}.b)"],
-         nodes[f"v(xdut.xcore.xbank.g{bit})"], body]))
-        for bit, unit in BANK_UNITS)
+        [nodes[name] for name in switch] + [body])) for switch in switches)
 
 
-def dac_headroom(path):
-    t, nodes = waves(path, ["v(vdd)"] + DAC_DRAINS)
+def dac_headroom(path, netlist=probes.NETLIST):
+    drains = [probes.vector(net) for net in probes.dac_drains(netlist)]
+    t, nodes = waves(path, ["v(vdd)"] + drains)
     return stress.headroom(t, nodes["v(vdd)"],
-                           np.column_stack([nodes[drain] for drain in DAC_DRAINS]))
+                           np.column_stack([nodes[drain] for drain in drains]))
 
 
 def ring(args):
