@@ -16,20 +16,20 @@ tflna gain_drawn: Sdd21 at ccode 8 with the extracted core
 
 * ---------------------------------------------------------------- supplies and codes
 Vdd    vdd   0     {vdd}
-Vddd   vddd  0     {vdd}
+Vddd   vddd  0     {vddd}
 Bref   iref  0     I = iref27*(temper+273.15)/300.15
 Rref   iref  0     10meg
 Rc0    0     c0    1k
 Rc1    0     c1    1k
 Rc2    0     c2    1k
-Rc3    vdd   c3    1k
+Rc3    vddd  c3    1k
 Rq0    0     q0    1k
 Rq1    0     q1    1k
 Rq2    0     q2    1k
-Rq3    vdd   q3    1k
+Rq3    vddd  q3    1k
 Rtest  0     test  1k
 
-Xdut   inp inn outp outn c0 c1 c2 c3 q0 q1 q2 q3 test iref fdiv vdd vddd 0 tflna core_wire=0
+Xdut   inp inn outp outn c0 c1 c2 c3 q0 q1 q2 q3 test iref fdiv vdd vddd 0 tflna
 Cfdiv  fdiv  0     50f
 
 * ---------------------------------------------------------------- ports

@@ -12,7 +12,7 @@ tflna qstep: Q code step while a tone runs through the whole chain
 
 .param ccode=8 qfrom=8 qto=15 test=0
 .param tone=1m step=60n back=220n stop=380n edge=100p
-.func bit(code, weight) {vdd*(floor(code/weight)-2*floor(code/(2*weight)))}
+.func bit(code, weight) {vddd*(floor(code/weight)-2*floor(code/(2*weight)))}
 
 * ---------------------------------------------------------------- control copies
 .csparam tone={tone}
@@ -30,7 +30,7 @@ tflna qstep: Q code step while a tone runs through the whole chain
 
 * ---------------------------------------------------------------- supplies
 Vdd    vdd   0     {vdd}
-Vddd   vddd  0     {vdd}
+Vddd   vddd  0     {vddd}
 
 * ---------------------------------------------------------------- reference
 Bref   iref  0     I = iref27*(temper+273.15)/300.15
@@ -58,7 +58,6 @@ Rtest  tests test  1k
 
 * ---------------------------------------------------------------- device
 .include cells/tflna.spice
-.include cells/core.spice
 Xdut   inp inn outp outn c0 c1 c2 c3 q0 q1 q2 q3 test iref fdiv vdd vddd 0 tflna
 Cfdiv  fdiv  0     50f
 

@@ -25,14 +25,14 @@ readout  test-mode readout from the output stage to fdiv
 * ----------------------------------------------------------------- sources
 * Each side is the Thevenin equivalent of a 50 ohm collector load in
 * parallel with half of the 100 ohm differential load.
-vsupply   vddd      0         {vdd}
-vdivider  vddd_div  0         {vdd}
+vsupply   vddd      0         {vddd}
+vdivider  vddd_div  0         {vddd}
 vcommon   common    0         {vdd - 0.13}
 vsig_p    source_p  common    dc 0  ac 0.5      sin(0 {swing / 2} {fin})
 vsig_n    source_n  common    dc 0  ac 0.5 180  sin(0 {-swing / 2} {fin})
 rsource_p source_p  inp       25
 rsource_n source_n  inn       25
-vtest     test      0         pwl(0 0 {ton} 0 {ton + 100p} {vdd})
+vtest     test      0         pwl(0 0 {ton} 0 {ton + 100p} {vddd})
 
 * ---------------------------------------------------------------- readout
 xreadout  inp  inn   test  clk   vddd      0  cml2cmos
@@ -47,7 +47,7 @@ cload     fdiv 0     50f
 * since the running sine couples charge into the off circuit.
 .csparam fin    = {fin}
 .csparam tstop  = {tstop}
-.csparam half   = {vdd / 2}
+.csparam half   = {vddd / 2}
 .csparam tfrom  = {ton + settle}
 .csparam ncount = {1 + window}
 .csparam window = {window}

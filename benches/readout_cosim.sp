@@ -34,8 +34,8 @@ Rln    ln    0     50
 
 * ---------------------------------------------------------------- reference and reset
 * 100 ps edges. The first refclk edge is placed off the test edge's grid.
-Vref   refclk 0    pulse(0 {vdd} {tref/2+3.3n} 100p 100p {tref/2-100p} {tref})
-Vrst   rstn  0     pwl(0 0 {release} 0 {release+100p} {vdd})
+Vref   refclk 0    pulse(0 {vddd} {tref/2+3.3n} 100p 100p {tref/2-100p} {tref})
+Vrst   rstn  0     pwl(0 0 {release} 0 {release+100p} {vddd})
 
 * ---------------------------------------------------------------- counter
 * Bridge and counter delays are set here, because XSPICE defaults to 1 ns.
@@ -47,9 +47,9 @@ Atoana [dtdo dvalid dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0]
 +      [tdo_pin valid_pin code_pin9 code_pin8 code_pin7 code_pin6 code_pin5
 +       code_pin4 code_pin3 code_pin2 code_pin1 code_pin0] toanalog
 
-.model tobit    adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+.model tobit    adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=1p fall_delay=1p
 .model counter  d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/fcount_cosim.vvp"] delay=100p
-.model toanalog dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+.model toanalog dac_bridge out_low=0 out_high={vddd} t_rise=100p t_fall=100p
 
 * ---------------------------------------------------------------- readout
 * fdiv is averaged over as many periods as fit in the window at 80 MHz,
@@ -60,7 +60,7 @@ Atoana [dtdo dvalid dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0]
 .csparam tref    = {tref}
 .csparam window  = {window}
 .csparam tstop   = {tstop}
-.csparam half    = {vdd / 2}
+.csparam half    = {vddd / 2}
 .csparam periods = {floor(window * tref * 80e6)}
 .csparam tfrom   = {edge + (settle + 3) * tref}
 

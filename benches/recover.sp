@@ -8,6 +8,7 @@ tflna recover: gain recovery after the test pin falls
 
 .param ccode=8 qcode=8 test=0 edge=30n release=180n
 .include benches/fixture.spice
+.options klu
 
 * ---------------------------------------------------------------- test pin
 Vtest  tests 0     pwl(0 0 {edge} 0 {edge+100p} {vddd} {release} {vddd} {release+100p} 0)

@@ -9,6 +9,7 @@ tflna ring: oscillation dies after the test pin falls, Q code 15
 
 .param ccode=0 qcode=15 test=0 edge=2n release=152n
 .include benches/fixture.spice
+.options klu
 
 * ---------------------------------------------------------------- test pin and kick
 Vtest  tests 0     pwl(0 0 {edge} 0 {edge+100p} {vddd} {release} {vddd} {release+100p} 0)

@@ -9,6 +9,7 @@
 * ngspice devices are silent in transient.
 
 .include benches/fixture.spice
+.options klu
 
 * ---------------------------------------------------------------- test pin and kick
 Vtest  tests 0     pwl(0 0 {edge} 0 {edge+100p} {vddd})
@@ -50,22 +51,72 @@ set tank = ( v(fdiv) v(xdut.tp) v(xdut.tn) v(outp) v(outn) )
 source $ROOT/build/extracted/core_probes.ctl
 
 * ---------------------------------------------------------------- test mode
-* A 20 ps step keeps 25 points a cycle at 2 GHz. The run pauses at 300 ns
-* and stops there when the tank's envelope over 250 to 300 ns is over 50 mV
-* a side and within 1 % of that over 200 to 250 ns. Otherwise it goes on to
-* 500 ns, which still holds the 16 fdiv periods that settling needs after a
-* start 300 ns late.
+* A 20 ps step keeps 25 points a cycle at 2 GHz. The run pauses every 25 ns
+* from 150 ns and stops once the record decides its figures: at least 17
+* rising fdiv edges, the last eight periods within 0.2 % of their mean (the
+* post allows 0.3 %), and the tank's envelope over the last 25 ns over 50 mV
+* a side and within 1 % of that over the 25 ns before. Otherwise it goes on
+* to 500 ns, which still holds the 16 fdiv periods that settling needs after
+* a start 300 ns late.
 save $tank $bank $dac
-stop when time > 300n
-tran 20p 500n 0 20p
-let tank_diff = v(xdut.tp) - v(xdut.tn)
-meas tran early_pp pp tank_diff from=200n to=250n
-meas tran late_pp  pp tank_diff from=250n to=300n
-let settled = (late_pp gt 0.2) * (abs(late_pp - early_pp) le 0.01 * late_pp)
-if settled eq 0
-  delete all
-  resume
+let pause = 150n
+while pause lt 490n
+  stop when time > $&pause
+  let pause = pause + 25n
 end
+tran 20p 500n 0 20p
+
+let settled = 0
+while settled eq 0
+  let record_end = time[length(time) - 1]
+  if record_end gt 499n
+    break
+  end
+  let tank_diff = v(xdut.tp) - v(xdut.tn)
+  let late_from = record_end - 25n
+  let early_from = record_end - 50n
+  meas tran early_pp pp tank_diff from=$&early_from to=$&late_from
+  meas tran late_pp  pp tank_diff from=$&late_from to=$&record_end
+  let steady = (late_pp gt 0.2) * (abs(late_pp - early_pp) le 0.01 * late_pp)
+
+  * fdiv edges, counted on the samples and timed by meas
+  let rises = 0
+  let half = vecmax(v(fdiv)) / 2
+  if half gt 0.25
+    let points = length(time)
+    let high = v(fdiv) gt half
+    let step_up = high[1, points - 1] - high[0, points - 2]
+    let rises = mean(step_up gt 0.5) * (points - 1)
+  end
+  if steady * (rises ge 17) gt 0
+    let count = 0
+    let longest = 0
+    let shortest = 1
+    while count lt 9
+      let which = rises - 8 + count
+      meas tran stamp when v(fdiv)=$&half rise=$&which
+      if count gt 0
+        let period = stamp - previous
+        if period gt longest
+          let longest = period
+        end
+        if period lt shortest
+          let shortest = period
+        end
+      else
+        let first_stamp = stamp
+      end
+      let previous = stamp
+      let count = count + 1
+    end
+    let average = (previous - first_stamp) / 8
+    let settled = (longest - average le 0.002 * average) * (average - shortest le 0.002 * average)
+  end
+  if settled eq 0
+    resume
+  end
+end
+
 let record_end = time[length(time) - 1]
 let dc_from = record_end - 50n
 meas tran output_dc_v avg v(outp) from=$&dc_from to=$&record_end

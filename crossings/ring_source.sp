@@ -11,7 +11,7 @@ tflna ring_source: ringdown at Q code 15 with a chosen RF source
 .include benches/fixture.spice
 
 * ---------------------------------------------------------------- test pin and kick
-Vtest  tests 0     pwl(0 0 {edge} 0 {edge+100p} {vdd} {release} {vdd} {release+100p} 0)
+Vtest  tests 0     pwl(0 0 {edge} 0 {edge+100p} {vddd} {release} {vddd} {release+100p} 0)
 Vkick  kick  0     pwl(0 0 {edge} 0 {edge+100p} 1)
 Ckick  kick  xdut.tp 1f
 

@@ -8,7 +8,7 @@ tflna stab_code: mu of the differential two-port at one capacitor code
 .param ccode=0 qcode=15 test=0
 .include benches/fixture.spice
 .include benches/ports.spice
-Vtest  tests 0     {vdd*test}
+Vtest  tests 0     {vddd*test}
 
 .control
 set wr_singlescale

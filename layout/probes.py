@@ -26,7 +26,7 @@ def cards(path):
     try:
         text = Path(path).read_text()
     except OSError as error:
-        raise ProbeError(f"no extracted netlist: {error}") from error
+        raise ProbeError(f"{path}: cannot read the extracted netlist ({error.strerror})") from error
     joined = []
     for line in text.splitlines():
         if line.startswith("+") and joined:
@@ -59,12 +59,13 @@ def bank_switches(path=NETLIST):
 
 
 def dac_drains(path=NETLIST):
-    """Every DAC copy's drain net, by its schematic name in flat form."""
+    """Every DAC copy's drain, by the label point that keeps its schematic
+    name in flat form."""
     found = set()
     for card in cards(path):
         for word in card.split()[1:]:
-            if DRAIN.fullmatch(base(word)):
-                found.add(base(word))
+            if DRAIN.fullmatch(word):
+                found.add(word)
     if len(found) != 15:
         raise ProbeError(f"{path}: {len(found)} DAC drains found, 15 expected")
     return sorted(found)

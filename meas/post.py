@@ -127,7 +127,7 @@ def osc(args):
     # swing a side, settled and over the whole record
     swings = [stress.swing(t, tank[node], SWING_SPAN) for node in (TANK_P, TANK_N)]
     collector = max(stress.top(t, tank[node]) for node in COLLECTORS)
-    switch = bank_stress(args.dir / "osc_bank.dat")
+    switch = bank_stress(args.dir / "osc_bank.dat", args.netlist)
     figures = {"record_ns":        t[-1] * 1e9,
                "settle_ns":        (settled - edge) * 1e9,
                "fdiv_mhz":         1e-6 / period,
@@ -137,7 +137,7 @@ def osc(args):
                "collector_peak_v": collector,
                "switch_peak_v":    switch,
                "stress_peak_v":    max(collector, switch),
-               "dac_headroom_v":   dac_headroom(args.dir / "osc_dac.dat")}
+               "dac_headroom_v":   dac_headroom(args.dir / "osc_dac.dat", args.netlist)}
 
     # test frequency against the amplifier's f0 in normal mode
     if args.ac_file:
@@ -159,18 +159,18 @@ def normal_f0(path):
     return peak.find(f, db(plus - minus)).f0
 
 
-def bank_stress(path, netlist=probes.NETLIST):
+def bank_stress(path, netlist):
     """Worst voltage between drain, source, gate and body (at vss) of any
     bank switch of the extracted core."""
     switches = [[probes.vector(net) for net in switch]
                 for switch in probes.bank_switches(netlist)]
-    t, nodes = waves(path, list(dict.fromkeys(sum(switches, []))))
+    t, nodes = waves(path, probes.bank_vectors(netlist))
     body = np.zeros_like(t)
     return max(stress.across(t, np.column_stack(
         [nodes[name] for name in switch] + [body])) for switch in switches)
 
 
-def dac_headroom(path, netlist=probes.NETLIST):
+def dac_headroom(path, netlist):
     drains = [probes.vector(net) for net in probes.dac_drains(netlist)]
     t, nodes = waves(path, ["v(vdd)"] + drains)
     return stress.headroom(t, nodes["v(vdd)"],
@@ -233,7 +233,7 @@ def recover(args):
 
 
 def power(args):
-    return {"dac_headroom_v": dac_headroom(args.dir / "power_dac.dat")}
+    return {"dac_headroom_v": dac_headroom(args.dir / "power_dac.dat", args.netlist)}
 
 
 def chain(args):
@@ -307,6 +307,9 @@ def parser():
                                 help="capacitor code, for the host's correction to f0")
     options["osc"].add_argument("--vddd", type=float, required=True,
                                 help="digital supply in V, fdiv threshold at half")
+    for name in ("osc", "power"):
+        options[name].add_argument("--netlist", type=Path, default=probes.NETLIST,
+                                   help="the extracted core that was simulated, for its probe names")
     for name in ("chain", "recover"):
         tone = options[name].add_mutually_exclusive_group(required=True)
         tone.add_argument("--freq", type=float,
@@ -327,7 +330,8 @@ def parser():
 
 def main(argv=None):
     args = parser().parse_args(argv)
-    return emit(f"meas.post {args.kind}", lambda: args.run(args))
+    return emit(f"meas.post {args.kind}", lambda: args.run(args),
+                errors=(MeasError, probes.ProbeError))
 
 
 if __name__ == "__main__":

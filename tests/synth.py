@@ -124,3 +124,39 @@ def post_command(*args):
     run = subprocess.run([sys.executable, "-m", "meas.post", *map(str, args)],
                          cwd=ROOT, capture_output=True, text=True, timeout=60)
     return run.returncode, figures_of(run.returncode, run.stdout), run.stderr
+
+
+# ---------------------------------------------------------------- extracted core
+BANK_UNITS = [(bit, unit) for bit in range(4) for unit in range(2 ** bit)]
+DAC_DRAINS = ["dfix", "dq0", "dq1", "dq2", "dq3", "dc0", "dc1", "dc2", "dc3",
+              "dt0", "dt1", "dt2", "dt3", "dtest", "dlim"]
+CORE_FILE  = "core_flat.spice"
+
+
+def unit_nodes(bit, unit):
+    """Flat nodes of one bank unit's switch, named as Magic names them:
+    unit 0 of bit 0 after the schematic, the others by position, and the
+    tn side on a tap piece."""
+    if (bit, unit) == (0, 0):
+        return "xbank_xu0_0_a", "xbank_xu0_0_b__a_1_2t0"
+    return f"net_{bit}{unit}_28_18_2", f"net_{bit}{unit}_81_18_2__a_3_4t1"
+
+
+def core_netlist(path):
+    """A flat core netlist in the form that layout/reduce.py writes, with
+    every bank switch, a bank gate driver and every DAC drain."""
+    lines = ["* core, reduced, for the probe tests",
+             ".subckt core tp tn gdac c0 c1 c2 c3 q0 q1 q2 q3 test vdd vss"]
+    for k, (bit, unit) in enumerate(BANK_UNITS):
+        a, b = unit_nodes(bit, unit)
+        lines += [f"X{k} {a} xbank_g{bit} {b} vss__label6xn4 sg13_lv_nmos w=3u l=0.13u m=8",
+                  f"X{k + 20} tp__label1 {a} cap_cmim l=14.2u w=14.2u",
+                  f"X{k + 40} {b.split('__')[0]} tn cap_cmim l=14.2u w=14.2u"]
+    lines.append("X60 vss__label6xt3 xbank_gb0 xbank_g0__a_1_5t1 vss__label6xn4 sg13_lv_nmos"
+                 "\n+ w=0.5u l=0.13u")
+    for k, drain in enumerate(DAC_DRAINS):
+        lines += [f"X{k + 70} xdac_{drain}__a_7_{k}t0 gdac vdd__label2 vdd sg13_lv_pmos w=2u l=0.5u",
+                  f"R{k} xdac_{drain}__a_7_{k}t0 xdac_{drain} 0.4"]
+    lines.append(".ends core")
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)

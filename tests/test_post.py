@@ -5,10 +5,12 @@
 import numpy as np
 import pytest
 
+from layout import probes
 from meas import readout, timing
 
-from synth import (band_edges, bandpass, clock, mixed, post, post_command,
-                   single_ended, time_grid, write_sweep, write_wave)
+from synth import (BANK_UNITS, CORE_FILE, DAC_DRAINS, band_edges, bandpass,
+                   clock, core_netlist, mixed, post, post_command, single_ended,
+                   time_grid, unit_nodes, write_sweep, write_wave)
 
 F_TUNE = np.linspace(1.0e9, 2.5e9, 601)
 F_STAB = np.linspace(0.1e9, 10e9, 100)
@@ -122,9 +124,6 @@ def test_rejection_at_f0(tmp_path, slope):
 
 
 # ---------------------------------------------------------------- transients
-BANK_UNITS = [(bit, unit) for bit in range(4) for unit in range(2 ** bit)]
-DRAINS     = ["dfix", "dq0", "dq1", "dq2", "dq3", "dc0", "dc1", "dc2", "dc3",
-              "dt0", "dt1", "dt2", "dt3", "dtest", "dlim"]
 
 
 def osc_record(directory, collector=("v(outn)", 1.55), switch=((3, 5), 1.5),
@@ -164,15 +163,22 @@ def osc_record(directory, collector=("v(outn)", 1.55), switch=((3, 5), 1.5),
         drain, source = 1.2 + peak * sine, 1.2 - 0.1 * sine
         if bit == on_bit:
             drain = source = 0.6 * sine
-        bank[f"v(xdut.xcore.xbank.xu{bit}_{unit}.a)"] = drain
-        bank[f"v(xdut.xcore.xbank.xu{bit}_{unit}.b)"] = source
+        a, b = unit_nodes(bit, unit)
+        bank[f"v(xdut.xcore.{a})"] = drain
+        bank[f"v(xdut.xcore.{b})"] = source
     for bit in range(4):
-        bank[f"v(xdut.xcore.xbank.g{bit})"] = np.full_like(t_short, 1.2 * (bit == on_bit))
+        bank[f"v(xdut.xcore.xbank_g{bit})"] = np.full_like(t_short, 1.2 * (bit == on_bit))
 
     # DAC copies
     dac = {"v(vdd)": np.full_like(t_short, 1.2)}
-    for drain in DRAINS:
-        dac[f"v(xdut.xcore.xdac.{drain})"] = 1.0 + (drain == dip[0]) * (0.2 - dip[1]) * pulse
+    for drain in DAC_DRAINS:
+        dac[f"v(xdut.xcore.xdac_{drain})"] = 1.0 + (drain == dip[0]) * (0.2 - dip[1]) * pulse
+
+    # columns in the order of the deck's probe lists
+    netlist = core_netlist(directory / CORE_FILE)
+    bank = {name: bank[name] for name in probes.bank_vectors(netlist)}
+    dac = {name: dac[name] for name in ["v(vdd)"] + [probes.vector(net) for net
+                                                    in probes.dac_drains(netlist)]}
 
     for name, time, columns in (("osc.dat", t, tank),
                                 ("osc_bank.dat", t_short, bank),
@@ -184,7 +190,7 @@ def osc_record(directory, collector=("v(outn)", 1.55), switch=((3, 5), 1.5),
 
 def test_osc(tmp_path):
     edges = osc_record(tmp_path)
-    code, figures, error = post("osc", "--dir", tmp_path, "--edge-ns", 70,
+    code, figures, error = post("osc", "--dir", tmp_path, "--netlist", tmp_path / CORE_FILE, "--edge-ns", 70,
                                 "--vddd", 1.2)
     assert code == 0, error
     assert figures["settle_ns"] == pytest.approx((edges[9] - 70e-9) * 1e9,
@@ -208,14 +214,14 @@ def test_osc(tmp_path):
     # against f0 from the AC file, above and below
     for f0 in (1.7e9, 1.71e9):
         write_ac(tmp_path / "ac.dat", f0)
-        code, figures, error = post("osc", "--dir", tmp_path, "--edge-ns", 70,
+        code, figures, error = post("osc", "--dir", tmp_path, "--netlist", tmp_path / CORE_FILE, "--edge-ns", 70,
                                     "--vddd", 1.2, "--ac-file", "ac.dat")
         assert code == 0, error
         assert figures["f0_ghz"] == pytest.approx(f0 / 1e9, rel=1e-5)
         assert figures["test_offset_pct"] == pytest.approx(
             100 * (test - f0) / f0, abs=2e-3)
     (tmp_path / "ac.dat").write_text("frequency v(lp) v(lp)\n")
-    code, _, error = post("osc", "--dir", tmp_path, "--edge-ns", 70,
+    code, _, error = post("osc", "--dir", tmp_path, "--netlist", tmp_path / CORE_FILE, "--edge-ns", 70,
                           "--vddd", 1.2, "--ac-file", "ac.dat")
     assert code == 1 and "ac.dat: header" in error
 
@@ -242,15 +248,15 @@ def test_osc_correction(tmp_path):
     for f0 in (1.7e9, 1.75e9):
         write_ac(tmp_path / "ac.dat", f0)
         for ccode in (0, 4, 5, 10, 11, 15):
-            code, figures, error = post("osc", "--dir", tmp_path, "--edge-ns", 70, "--vddd", 1.2,
+            code, figures, error = post("osc", "--dir", tmp_path, "--netlist", tmp_path / CORE_FILE, "--edge-ns", 70, "--vddd", 1.2,
                                         "--ac-file", "ac.dat", "--ccode", ccode)
             assert code == 0, error
             assert figures["readout_error_pct"] == pytest.approx(
                 100 * abs(readout.factor(ccode) * test - f0) / f0, abs=2e-3)
-    code, _, error = post("osc", "--dir", tmp_path, "--edge-ns", 70, "--vddd", 1.2,
+    code, _, error = post("osc", "--dir", tmp_path, "--netlist", tmp_path / CORE_FILE, "--edge-ns", 70, "--vddd", 1.2,
                           "--ccode", 8)
     assert code == 1 and "--ac-file" in error
-    code, _, error = post("osc", "--dir", tmp_path, "--edge-ns", 70, "--vddd", 1.2,
+    code, _, error = post("osc", "--dir", tmp_path, "--netlist", tmp_path / CORE_FILE, "--edge-ns", 70, "--vddd", 1.2,
                           "--ac-file", "ac.dat", "--ccode", 16)
     assert code == 1 and "outside" in error
 
@@ -271,7 +277,7 @@ def test_readout_factors_cover_every_code():
     ids=["collector worst", "switch worst"])
 def test_osc_worst_of_each(tmp_path, collector, switch, dip, stress):
     osc_record(tmp_path, collector, switch, dip)
-    code, figures, error = post("osc", "--dir", tmp_path, "--edge-ns", 70,
+    code, figures, error = post("osc", "--dir", tmp_path, "--netlist", tmp_path / CORE_FILE, "--edge-ns", 70,
                                 "--vddd", 1.2)
     assert code == 0, error
     assert figures["collector_peak_v"] == pytest.approx(collector[1], abs=2e-3)
@@ -283,7 +289,7 @@ def test_osc_worst_of_each(tmp_path, collector, switch, dip, stress):
 @pytest.mark.parametrize("sides", [(1.2, 1.0), (1.0, 1.3)])
 def test_osc_larger_side(tmp_path, sides):
     osc_record(tmp_path, sides=sides)
-    code, figures, error = post("osc", "--dir", tmp_path, "--edge-ns", 70,
+    code, figures, error = post("osc", "--dir", tmp_path, "--netlist", tmp_path / CORE_FILE, "--edge-ns", 70,
                                 "--vddd", 1.2)
     assert code == 0, error
     assert figures["tank_swing_mv"] == pytest.approx(150 * max(sides), abs=1.0)
@@ -294,18 +300,18 @@ def test_osc_gate_to_drain(tmp_path):
     # An on gate at 1.2 V over nodes swinging down to -0.6 V puts 1.8 V from
     # gate to drain, more than any node reaches above the body.
     osc_record(tmp_path, on_bit=2)
-    code, figures, error = post("osc", "--dir", tmp_path, "--edge-ns", 70,
+    code, figures, error = post("osc", "--dir", tmp_path, "--netlist", tmp_path / CORE_FILE, "--edge-ns", 70,
                                 "--vddd", 1.2)
     assert code == 0, error
     assert figures["switch_peak_v"] == pytest.approx(1.8, abs=2e-3)
 
 
-@pytest.mark.parametrize("drop", ["v(xdut.xcore.xbank.xu3_7.b)",
-                                  "v(xdut.xcore.xbank.g1)",
-                                  "v(xdut.xcore.xdac.dt3)", "v(outn)"])
+@pytest.mark.parametrize("drop", [f"v(xdut.xcore.{unit_nodes(3, 7)[1]})",
+                                  "v(xdut.xcore.xbank_g1)",
+                                  "v(xdut.xcore.xdac_dt3)", "v(outn)"])
 def test_osc_missing_node(tmp_path, drop):
     osc_record(tmp_path, drop=drop)
-    code, figures, error = post("osc", "--dir", tmp_path, "--edge-ns", 70,
+    code, figures, error = post("osc", "--dir", tmp_path, "--netlist", tmp_path / CORE_FILE, "--edge-ns", 70,
                                 "--vddd", 1.2)
     assert code == 1 and not figures
     assert "header" in error
@@ -314,7 +320,7 @@ def test_osc_missing_node(tmp_path, drop):
 def test_osc_missing_file(tmp_path):
     osc_record(tmp_path)
     (tmp_path / "osc_dac.dat").unlink()
-    code, figures, error = post_command("osc", "--dir", tmp_path, "--edge-ns", 70,
+    code, figures, error = post_command("osc", "--dir", tmp_path, "--netlist", tmp_path / CORE_FILE, "--edge-ns", 70,
                                         "--vddd", 1.2)
     assert code == 1 and not figures
     assert "osc_dac.dat: cannot read" in error
@@ -445,15 +451,16 @@ def test_recover_frequency_missing(tmp_path):
 def test_power_headroom(tmp_path):
     t = time_grid(20e-9)
     columns = {"v(vdd)": np.full_like(t, 1.08)}
-    for k, drain in enumerate(DRAINS):
-        columns[f"v(xdut.xcore.xdac.{drain})"] = np.full_like(t, 0.90 + 0.005 * k)
+    for k, drain in enumerate(sorted(DAC_DRAINS)):
+        columns[f"v(xdut.xcore.xdac_{drain})"] = np.full_like(t, 0.90 + 0.005 * k)
     write_wave(tmp_path / "power_dac.dat", t, columns)
-    code, figures, error = post("power", "--dir", tmp_path)
+    core_netlist(tmp_path / CORE_FILE)
+    code, figures, error = post("power", "--dir", tmp_path, "--netlist", tmp_path / CORE_FILE)
     assert code == 0, error
-    assert figures == pytest.approx({"dac_headroom_v": 1.08 - (0.90 + 0.005 * (len(DRAINS) - 1))})
+    assert figures == pytest.approx({"dac_headroom_v": 1.08 - (0.90 + 0.005 * (len(DAC_DRAINS) - 1))})
 
     (tmp_path / "power_dac.dat").unlink()
-    code, figures, error = post_command("power", "--dir", tmp_path)
+    code, figures, error = post_command("power", "--dir", tmp_path, "--netlist", tmp_path / CORE_FILE)
     assert code == 1 and "power_dac.dat: cannot read" in error
 
 
@@ -528,5 +535,5 @@ def test_garbled_sweep(tmp_path):
 
 
 def test_missing_option_and_kind(tmp_path):
-    assert post_command("osc", "--dir", tmp_path, "--edge-ns", 70)[0] == 2
+    assert post_command("osc", "--dir", tmp_path, "--netlist", tmp_path / CORE_FILE, "--edge-ns", 70)[0] == 2
     assert post("noise", "--dir", tmp_path)[0] == 2
