@@ -37,7 +37,9 @@ Xdut   inp inn outp outn c0 c1 c2 c3 q0 q1 q2 q3 test iref fdiv vdd vddd 0 tflna
 Cfdiv  fdiv  0     50f
 
 * ---------------------------------------------------------------- start-up
-* Without these the operating point falls back to a transient one.
+* Without the nodesets the operating point falls back to a transient one.
+* Plain Newton never converges on the extracted core, so it gives up after
+* 100 iterations and gmin stepping finds the point, at half the cost of 500.
 .nodeset v(xdut.tp)=1.2 v(xdut.tn)=1.2 v(xdut.vref_in)=0.8 v(xdut.vref_out)=0.8
 .nodeset v(xdut.xcore.vbq)=0.8 v(outp)=1.07 v(outn)=1.07
-.options itl1=500
+.options itl1=100

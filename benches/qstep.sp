@@ -64,7 +64,7 @@ Cfdiv  fdiv  0     50f
 * ---------------------------------------------------------------- start-up
 .nodeset v(xdut.tp)=1.2 v(xdut.tn)=1.2 v(xdut.vref_in)=0.8 v(xdut.vref_out)=0.8
 .nodeset v(xdut.xcore.vbq)=0.8 v(outp)=1.07 v(outn)=1.07
-.options itl1=500
+.options itl1=100
 
 * ---------------------------------------------------------------- source and load
 * 2 mV differential, as in the recover bench, so the settled tone gives the

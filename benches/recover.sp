@@ -3,15 +3,16 @@ tflna recover: gain recovery after the test pin falls
 * recover.sp  small tone at f0 through the whole chain across a test pulse
 * ============================================================================
 * f0 is found by AC first. The tone runs for 30 ns in normal mode, test is
-* then held for 150 ns so that the oscillation settles, and the record runs
-* 150 ns past the fall.
+* then held until the oscillation settles (at most 300 ns), and the record
+* runs 150 ns past the fall.
 
-.param ccode=8 qcode=8 test=0 edge=30n release=180n
+.param ccode=8 qcode=8 test=0 edge=30n
 .include benches/fixture.spice
 .options klu
 
 * ---------------------------------------------------------------- test pin
-Vtest  tests 0     pwl(0 0 {edge} 0 {edge+100p} {vddd} {release} {vddd} {release+100p} 0)
+Vtest  held  0     pwl(0 0 {edge} 0 {edge+100p} {vddd})
+Vrel   tests held  pwl(0 0 1 0)
 
 * ---------------------------------------------------------------- source and load
 * 2 mV differential, -53 dBm available as in the chain bench. Its third-order
@@ -38,8 +39,13 @@ meas ac f0 when gain=top*0.999999 rise=1
 echo "$&f0" > recover_freq.txt
 alter @vsp[sin] = [ 0  1m $&f0 ]
 alter @vsn[sin] = [ 0 -1m $&f0 ]
-save v(lp) v(ln)
-tran 20p 330n 0 20p
+save v(lp) v(ln) v(xdut.tp) v(xdut.tn) v(vddd)
+set held_wave = "v(xdut.tp) - v(xdut.tn)"
+set hold_limit = 330n
+set after_release = 150n
+stop when time > 70n
+tran 20p 482n 0 20p
+source $ROOT/benches/release.ctl
 wrdata recover.dat v(lp) v(ln)
 .endc
 .end

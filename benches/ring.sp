@@ -2,17 +2,17 @@ tflna ring: oscillation dies after the test pin falls, Q code 15
 * ============================================================================
 * ring.sp  ringdown from a settled test-mode oscillation
 * ============================================================================
-* The kick starts the oscillation as in the osc benches. Test is held for
-* 150 ns, about 50 ns past the slowest settling at the signed-off corners,
-* and the post refuses a ringdown whose envelope was not settled over the
-* 20 ns before the fall.
+* The kick starts the oscillation as in the osc benches. Test is released
+* once the tank's envelope has settled, or at 300 ns, and the post refuses a
+* ringdown whose envelope was not settled over the 20 ns before the fall.
 
-.param ccode=0 qcode=15 test=0 edge=2n release=152n
+.param ccode=0 qcode=15 test=0 edge=2n
 .include benches/fixture.spice
 .options klu
 
 * ---------------------------------------------------------------- test pin and kick
-Vtest  tests 0     pwl(0 0 {edge} 0 {edge+100p} {vddd} {release} {vddd} {release+100p} 0)
+Vtest  held  0     pwl(0 0 {edge} 0 {edge+100p} {vddd})
+Vrel   tests held  pwl(0 0 1 0)
 Vkick  kick  0     pwl(0 0 {edge} 0 {edge+100p} 1)
 Ckick  kick  xdut.tp 1f
 
@@ -31,8 +31,13 @@ Rln    ln    0     50
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xdut.tp) v(xdut.tn)
-tran 20p 212n 0 20p
+save v(xdut.tp) v(xdut.tn) v(vddd)
+set held_wave = "v(xdut.tp) - v(xdut.tn)"
+set hold_limit = 300n
+set after_release = 60n
+stop when time > 40n
+tran 20p 362n 0 20p
+source $ROOT/benches/release.ctl
 wrdata ring.dat v(xdut.tp) v(xdut.tn)
 .endc
 .end

@@ -59,11 +59,7 @@ source $ROOT/build/extracted/core_probes.ctl
 * to 500 ns, which still holds the 16 fdiv periods that settling needs after
 * a start 300 ns late.
 save $tank $bank $dac
-let pause = 150n
-while pause lt 490n
-  stop when time > $&pause
-  let pause = pause + 25n
-end
+stop when time > 150n
 tran 20p 500n 0 20p
 
 let settled = 0
@@ -112,7 +108,13 @@ while settled eq 0
     let average = (previous - first_stamp) / 8
     let settled = (longest - average le 0.002 * average) * (average - shortest le 0.002 * average)
   end
+  * a stop condition holds at every later point, so it is replaced
   if settled eq 0
+    delete all
+    let pause = record_end + 25n
+    if pause lt 490n
+      stop when time > $&pause
+    end
     resume
   end
 end

@@ -179,7 +179,7 @@ def dac_headroom(path, netlist):
 
 def ring(args):
     t, (tp, tn) = transient(args.dir / "ring.dat", [TANK_P, TANK_N])
-    edge = args.edge_ns * 1e-9
+    edge = release(args)
 
     # a ringdown needs a settled oscillation to fall from
     level, spread = hold(t, tp - tn, edge)
@@ -206,7 +206,7 @@ def recover(args):
     t, (outp, outn) = transient(args.dir / "recover.dat", ["v(lp)", "v(ln)"])
     out = outp - outn
     freq = frequency(args)
-    rise, fall = args.edge_ns * 1e-9, args.release_ns * 1e-9
+    rise, fall = args.edge_ns * 1e-9, release(args)
 
     # The settled tone is fitted at the end of the record. It must match the
     # tone before test rose, because a slow creep of the gain would otherwise
@@ -250,13 +250,25 @@ def frequency(args):
     return read_frequency(args.dir / args.freq_file)
 
 
+def release(args):
+    """Time in s at which test falls, given or echoed by the deck."""
+    if args.release_file:
+        return read_first(args.dir / args.release_file, "release time")
+    return args.release_ns * 1e-9
+
+
 def read_frequency(path):
+    return read_first(path, "frequency")
+
+
+def read_first(path, what):
+    """Positive number that a deck echoed as the first word of a file."""
     try:
         value = float(path.read_text().split()[0])
     except (OSError, IndexError, ValueError):
-        raise MeasError(f"{path}: no frequency in it") from None
+        raise MeasError(f"{path}: no {what} in it") from None
     if not np.isfinite(value) or value <= 0:
-        raise MeasError(f"{path}: no frequency in it")
+        raise MeasError(f"{path}: no {what} in it")
     return value
 
 
@@ -296,11 +308,15 @@ def parser():
                                    help="folder with the bench data files")
         options[name].set_defaults(run=function)
 
-    for name in ("osc", "ring", "recover"):
+    for name in ("osc", "recover"):
         options[name].add_argument("--edge-ns", type=float, required=True,
-                                   help="test pin edge time in ns")
-    options["recover"].add_argument("--release-ns", type=float, required=True,
-                                    help="test pin falling edge time in ns")
+                                   help="test pin rising edge time in ns")
+    for name in ("ring", "recover"):
+        fall = options[name].add_mutually_exclusive_group(required=True)
+        fall.add_argument("--release-ns", type=float,
+                          help="test pin falling edge time in ns")
+        fall.add_argument("--release-file",
+                          help="file in --dir whose first word is the falling edge time in s")
     options["osc"].add_argument("--ac-file",
                                 help="file in --dir with the normal-mode AC sweep of v(lp) and v(ln)")
     options["osc"].add_argument("--ccode", type=code_number,

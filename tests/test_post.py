@@ -334,11 +334,32 @@ def test_ring(tmp_path):
     common = 0.05 * np.sin(2 * np.pi * 0.3e9 * t)
     write_wave(tmp_path / "ring.dat", t, {"v(xdut.tp)": 0.9 + common + differential / 2,
                                           "v(xdut.tn)": 0.9 + common - differential / 2})
-    code, figures, error = post("ring", "--dir", tmp_path, "--edge-ns", 30)
+    code, figures, error = post("ring", "--dir", tmp_path, "--release-ns", 30)
     assert code == 0, error
     assert figures["decay_db"] == pytest.approx(
         20 * np.log10(np.e) * 50e-9 / tau, abs=0.05)
     assert figures["held_mv"] == pytest.approx(400, rel=0.01)
+
+
+def test_ring_release_file(tmp_path):
+    # The deck echoes its release time in seconds; a file without a positive
+    # number in front fails.
+    t = time_grid(120e-9)
+    differential = 0.4 * np.where(t < 30e-9, 1, np.exp(-(t - 30e-9) / 8e-9)) \
+        * np.sin(2 * np.pi * 1.7e9 * t)
+    write_wave(tmp_path / "ring.dat", t, {"v(xdut.tp)": 0.9 + differential / 2,
+                                          "v(xdut.tn)": 0.9 - differential / 2})
+    (tmp_path / "release.txt").write_text("3.000000e-08\n")
+    given = post("ring", "--dir", tmp_path, "--release-ns", 30)
+    echoed = post("ring", "--dir", tmp_path, "--release-file", "release.txt")
+    assert echoed[0] == 0 and echoed[1] == given[1]
+
+    for text in ("", "release\n", "-3e-08\n"):
+        (tmp_path / "release.txt").write_text(text)
+        code, figures, error = post_command("ring", "--dir", tmp_path,
+                                            "--release-file", "release.txt")
+        assert code == 1 and not figures
+        assert "no release time" in error
 
 
 def test_ring_without_oscillation(tmp_path):
@@ -348,7 +369,7 @@ def test_ring_without_oscillation(tmp_path):
         * np.sin(2 * np.pi * 1.7e9 * t)
     write_wave(tmp_path / "ring.dat", t, {"v(xdut.tp)": 0.9 + differential / 2,
                                           "v(xdut.tn)": 0.9 - differential / 2})
-    code, figures, error = post("ring", "--dir", tmp_path, "--edge-ns", 30)
+    code, figures, error = post("ring", "--dir", tmp_path, "--release-ns", 30)
     assert code == 1 and not figures
     assert "no oscillation held" in error
 
@@ -364,7 +385,7 @@ def test_ring_not_settled(tmp_path, rate):
         * np.sin(2 * np.pi * 1.7e9 * t)
     write_wave(tmp_path / "ring.dat", t, {"v(xdut.tp)": 0.9 + differential / 2,
                                           "v(xdut.tn)": 0.9 - differential / 2})
-    code, figures, error = post_command("ring", "--dir", tmp_path, "--edge-ns", 30)
+    code, figures, error = post_command("ring", "--dir", tmp_path, "--release-ns", 30)
     assert code == 1 and not figures
     assert "not settled before the edge" in error
 
@@ -378,7 +399,7 @@ def test_ring_spread_within_limit(tmp_path):
         * np.sin(2 * np.pi * 1.7e9 * t)
     write_wave(tmp_path / "ring.dat", t, {"v(xdut.tp)": 0.9 + differential / 2,
                                           "v(xdut.tn)": 0.9 - differential / 2})
-    code, figures, error = post("ring", "--dir", tmp_path, "--edge-ns", 30)
+    code, figures, error = post("ring", "--dir", tmp_path, "--release-ns", 30)
     assert code == 0, error
     assert figures["held_spread_pct"] == pytest.approx(3.0, abs=0.3)
 
@@ -504,7 +525,7 @@ def test_chain_frequency_file_garbled(tmp_path):
 
 # ---------------------------------------------------------------- failures
 def test_missing_transient(tmp_path):
-    code, figures, error = post_command("ring", "--dir", tmp_path, "--edge-ns", 30)
+    code, figures, error = post_command("ring", "--dir", tmp_path, "--release-ns", 30)
     assert code == 1 and not figures
     assert "ring.dat: cannot read" in error
 
@@ -514,7 +535,7 @@ def test_transient_with_nan(tmp_path):
     tp = np.sin(2 * np.pi * 1.7e9 * t)
     tp[500] = np.nan
     write_wave(tmp_path / "ring.dat", t, {"v(xdut.tp)": tp, "v(xdut.tn)": -tp})
-    code, _, error = post("ring", "--dir", tmp_path, "--edge-ns", 30)
+    code, _, error = post("ring", "--dir", tmp_path, "--release-ns", 30)
     assert code == 1 and "NaN" in error
 
 
