@@ -18,7 +18,9 @@ Ckick  kick  xdut.tp 1f
 
 * ---------------------------------------------------------------- source and load
 * The RF input sees its 50 ohm source as in use. With the input open, lna_in
-* loads the tank less and Q code 15 oscillates at ccode 0 on its own.
+* loads the tank less, and still Q code 15 holds no oscillation on its own:
+* at fast_hot, ccode 0 the held 367 mV fell to 30 uV within 3 ns of the fall
+* (design review, finding V6).
 Cip    inp   xp    10n
 Cin    inn   xn    10n
 Rsp    xp    0     50

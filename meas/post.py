@@ -183,8 +183,14 @@ def ring(args):
 
     # a ringdown needs a settled oscillation to fall from
     level, spread = hold(t, tp - tn, edge)
-    return {"decay_db":        timing.decay_db(t, tp - tn, edge + RING_START,
-                                               edge + RING_STOP),
+
+    # Only the oscillation counts, so the slow tail that the tank relaxes
+    # through once it has stopped is taken out first.
+    period = timing.held_period(t, tp - tn, edge - HELD_SPAN, edge)
+    ringing = timing.oscillating_part(t, tp - tn, period)
+    inside = np.isfinite(ringing)
+    return {"decay_db":        timing.decay_db(t[inside], ringing[inside],
+                                               edge + RING_START, edge + RING_STOP),
             "held_mv":         1e3 * level,
             "held_spread_pct": 100 * spread}
 

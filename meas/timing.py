@@ -125,6 +125,36 @@ def held(t, v, start, stop):
     return float(mean), float(np.abs(inside - mean).max() / mean)
 
 
+def held_period(t, v, start, stop):
+    """Oscillation period from the half cycles between start and stop."""
+    times, _ = envelope(t, v)
+    inside = times[(times > start) & (times <= stop)]
+    if inside.size < 3:
+        raise MeasError(f"fewer than three half cycles from {start * 1e9:.4g} "
+                        f"to {stop * 1e9:.4g} ns")
+    return float(2 * np.median(np.diff(inside)))
+
+
+def oscillating_part(t, v, period, points=64):
+    """v less its slow part, the mean over one period about each instant.
+
+    After the oscillation stops, a differential tank relaxes through a slow
+    tail of a few uV, which would otherwise read as the envelope. Within half
+    a period of either end of the record no mean can be taken, so the part
+    returned there is NaN."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    step = period / points
+    grid = np.arange(t[0], t[-1], step)
+    if grid.size < 2 * points:
+        raise MeasError(f"record of {(t[-1] - t[0]) * 1e9:.4g} ns is under two "
+                        f"periods of {period * 1e9:.4g} ns")
+    means = np.convolve(np.interp(grid, t, v), np.ones(points) / points, mode="valid")
+    centres = grid[:means.size] + (points - 1) * step / 2
+    slow = np.interp(t, centres, means, left=np.nan, right=np.nan)
+    return v - slow
+
+
 def recovery(t, v, start, level, band_db):
     """Time after start from which every half-cycle peak of v stays within
     band_db of level, interpolated in dB between the last peak outside the

@@ -3,12 +3,13 @@
 # ============================================================================
 """Write the results tables into README.md and doc/datasheet.rst.
 
-README gets each row's worst figure over the corners, the datasheet the
-worst at each corner.
+README gets each row's worst figure over the corners and the run's time,
+the datasheet the worst figure at each corner.
 
-Reads the rows of the locked limits and of the configuration, and the
-spec/values.csv that `signoff run` leaves in build/ for signoff/tflna.toml
-and signoff/core.toml.
+Reads the rows of the locked limits and of the configuration, the
+spec/values.csv and run folders that `signoff run` leaves in build/ for
+signoff/tflna.toml and signoff/core.toml, and build/ci_time.txt, which
+.ci/run writes.
 """
 
 import argparse
@@ -23,7 +24,9 @@ BEGIN       = "<!-- results begin -->"
 END         = "<!-- results end -->"
 SHEET_BEGIN = ".. results begin"
 SHEET_END   = ".. results end"
-CORNERS     = ["tt", "slow_cold", "fast_hot"]
+TIME_BEGIN  = "<!-- ci time begin -->"
+TIME_END    = "<!-- ci time end -->"
+CORNERS     = ["tt", "slow_cold", "fast_hot", "slow_hot"]
 
 
 def rows(*paths):
@@ -136,6 +139,50 @@ def sheet_table(specs, measured, stamp):
     return "\n".join(lines)
 
 
+# ---------------------------------------------------------------- run time
+def ci_time(path):
+    """Wall, user and system seconds of the whole .ci/run."""
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0] in ("wall", "user", "system"):
+            found[fields[0]] = float(fields[1])
+    missing = {"wall", "user", "system"} - set(found)
+    if missing:
+        raise SystemExit(f"{path}: no {', '.join(sorted(missing))} time")
+    return found
+
+
+def span(folder):
+    """Seconds from the first to the last file written in a run folder."""
+    times = [entry.stat().st_mtime for entry in folder.rglob("*") if entry.is_file()]
+    return max(times) - min(times) if times else 0.0
+
+
+def bench_times(*spec_folders):
+    """Summed run time and run count of each bench."""
+    found = {}
+    for folder in spec_folders:
+        for bench in sorted(path for path in Path(folder).iterdir() if path.is_dir()):
+            runs = [run for run in bench.iterdir() if run.is_dir()]
+            total, count = found.get(bench.name, (0.0, 0))
+            found[bench.name] = (total + sum(span(run) for run in runs), count + len(runs))
+    return found
+
+
+def time_table(times, benches, stamp):
+    lines = [f"The clean-clone run of `.ci/run` ({stamp}) took {times['wall'] / 60:.1f} "
+             f"minutes of wall time and {(times['user'] + times['system']) / 60:.1f} "
+             "CPU-minutes (user and system time of all its processes). The table gives "
+             "each bench's time summed over its runs, each run from its first to its "
+             "last file. A run is one ngspice thread, so this is its CPU time where no "
+             "other job shared the core.", "",
+             "| Bench | Runs | Minutes |", "|---|---|---|"]
+    for name, (total, count) in sorted(benches.items(), key=lambda item: -item[1][0]):
+        lines.append(f"| {name} | {count} | {total / 60:.1f} |")
+    return "\n".join(lines)
+
+
 def replace_between(path, begin, end, body):
     text = path.read_text()
     if begin not in text or end not in text:
@@ -152,6 +199,9 @@ def main(argv=None):
     parser.add_argument("--values", nargs="+", default=["build/signoff/tflna/spec/values.csv",
                                                         "build/signoff/core/spec/values.csv"])
     parser.add_argument("--commit", help="commit the run was made on (default: HEAD)")
+    parser.add_argument("--runs", nargs="+", default=["build/signoff/tflna/spec",
+                                                      "build/signoff/core/spec"])
+    parser.add_argument("--ci-time", default="build/ci_time.txt")
     parser.add_argument("--readme", default="README.md")
     parser.add_argument("--datasheet", default="doc/datasheet.rst")
     args = parser.parse_args(argv)
@@ -178,6 +228,8 @@ def main(argv=None):
     measured = values(*args.values)
     locked = {row["name"] for row in rows(args.limits)}
     readme.write_text(f"{head}{BEGIN}\n{table(specs, locked, measured, stamp)}\n{END}{tail}")
+    replace_between(readme, TIME_BEGIN, TIME_END,
+                    time_table(ci_time(args.ci_time), bench_times(*args.runs), stamp))
     replace_between(Path(args.datasheet), SHEET_BEGIN, SHEET_END,
                     sheet_table(specs, measured, stamp))
     return 0

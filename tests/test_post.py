@@ -362,6 +362,38 @@ def test_ring_release_file(tmp_path):
         assert "no release time" in error
 
 
+@pytest.mark.parametrize("tail", [-21e-6, 21e-6])
+def test_ring_into_slow_tail(tmp_path, tail):
+    # The tank stops within 3 ns and then relaxes through a slow tail of
+    # 21 uV that decays to under 1 uV, as with the RF input open at fast_hot.
+    # Only the oscillation counts, which has gone, so the decay is over 60 dB.
+    # Read with the tail left in, the same record gives 12 or 31 dB.
+    t = time_grid(120e-9)
+    edge = 30e-9
+    after = np.clip(t - edge, 0, None)
+    differential = 0.367 * np.where(t < edge, 1, np.exp(-after / 0.4e-9)) \
+        * np.sin(2 * np.pi * 1.7e9 * t) + tail * (t > edge) * np.exp(-after / 15e-9)
+    write_wave(tmp_path / "ring.dat", t, {"v(xdut.tp)": 0.9 + differential / 2,
+                                          "v(xdut.tn)": 0.9 - differential / 2})
+    code, figures, error = post("ring", "--dir", tmp_path, "--release-ns", 30)
+    assert code == 0, error
+    assert figures["decay_db"] > 60
+    assert figures["held_mv"] == pytest.approx(367, rel=0.01)
+
+
+def test_ring_that_goes_on(tmp_path):
+    # An oscillation that holds through the release, on a slow offset, has
+    # no decay.
+    t = time_grid(120e-9)
+    differential = 0.3 * np.sin(2 * np.pi * 1.7e9 * t) \
+        + 5e-3 * (t > 30e-9) * np.exp(-np.clip(t - 30e-9, 0, None) / 15e-9)
+    write_wave(tmp_path / "ring.dat", t, {"v(xdut.tp)": 0.9 + differential / 2,
+                                          "v(xdut.tn)": 0.9 - differential / 2})
+    code, figures, error = post("ring", "--dir", tmp_path, "--release-ns", 30)
+    assert code == 0, error
+    assert figures["decay_db"] == pytest.approx(0.0, abs=0.1)
+
+
 def test_ring_without_oscillation(tmp_path):
     # A tank that never started decays from nothing, which is no ringdown.
     t = time_grid(120e-9)

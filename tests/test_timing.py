@@ -138,6 +138,32 @@ def test_decay_to_dc_residue(residue):
     assert decay == pytest.approx(20 * np.log10(0.4 * np.exp(-5) / 1e-6), abs=0.3)
 
 
+def test_oscillating_part():
+    # A sine on a slow exponential comes back as the sine, within half a
+    # period of neither end.
+    t = time_grid(60e-9)
+    sine = 0.1 * np.sin(2 * np.pi * FTANK * t)
+    part = timing.oscillating_part(t, sine + 0.02 * np.exp(-t / 20e-9), 1 / FTANK)
+    inside = np.isfinite(part)
+    assert not inside[0] and not inside[-1]
+    assert inside[(t > 1 / FTANK) & (t < t[-1] - 1 / FTANK)].all()
+    assert np.abs(part[inside] - sine[inside]).max() < 1e-3
+
+
+def test_oscillating_part_short_record():
+    t = time_grid(0.5e-9)
+    with pytest.raises(MeasError, match="under two periods"):
+        timing.oscillating_part(t, np.sin(2 * np.pi * FTANK * t), 1 / FTANK)
+
+
+def test_held_period():
+    t = time_grid(60e-9)
+    v = ringdown(t, 40e-9, 5e-9)
+    assert timing.held_period(t, v, 20e-9, 40e-9) == pytest.approx(1 / FTANK, rel=2e-3)
+    with pytest.raises(MeasError, match="fewer than three"):
+        timing.held_period(t, v, 20e-9, 20.3e-9)
+
+
 def test_decay_outside_record():
     t = time_grid(50e-9)
     with pytest.raises(MeasError, match="envelope spans"):

@@ -15,3 +15,12 @@ start from zero, and Newton iteration diverges before it reaches them.
 **Fix.** Every bench includes ``benches/fixture.spice``, which sets nodesets
 on the tank, the stage references, the pair reference and the outputs, and
 raises ``itl1`` to 500. The operating point then converges directly at tt.
+
+**Later.** On the extracted core plain Newton no longer converges within the
+500 iterations, and every operating point ends in dynamic gmin stepping
+(gain bench at tt, commit 774e774: 821 iterations in all). With ``itl1`` at
+100 the same point takes 421 iterations and gives the same tank voltage to ten
+digits. The gain bench then gives 14.248 dB at tt as with 500, and at
+slow_cold, fast_hot and slow_hot the design review's figures on the same
+extraction to their two decimals (``signoff sim signoff/tflna.toml gain``
+at each corner, commit 774e774 with the change). The fixture now sets 100.
