@@ -7,6 +7,7 @@ tflna gain_drawn: Sdd21 at ccode 8 with the extracted core
 * The core comes from its extraction. The blocks around it are not drawn, so
 * their schematics are read here.
 .include models/coil.spice
+.include cells/lshift.spice
 .include cells/bias.spice
 .include cells/lna_in.spice
 .include cells/lna_out.spice

@@ -147,16 +147,22 @@ The ports are listed in the following table. Digital inputs use vddd levels.
 ======================
 
 Every figure of this datasheet holds over the conditions in the following
-table. The three sign-off corners combine them as tt (typical, 1.2 V, 27 C,
-20 uA), slow_cold (slow devices and passives, 1.08 V, -40 C, 18 uA) and
-fast_hot (fast devices and passives, 1.32 V, 85 C, 22 uA).
+table. vdd and vddd are independent supplies, and the digital inputs arrive
+at vddd levels. The four sign-off corners combine the conditions as tt
+(typical, vdd and vddd 1.2 V, 27 C, 20 uA), slow_cold (slow devices and
+passives, vdd and vddd 1.08 V, -40 C, 18 uA), fast_hot (fast devices and
+passives, vdd 1.32 V against vddd 1.08 V, 85 C, 22 uA) and slow_hot (slow
+devices and passives, vdd 1.08 V against vddd 1.32 V, 85 C, 18 uA, where the
+npn13G2 beta is lowest).
 
 .. list-table::
    :header-rows: 1
 
    * - Quantity
      - Range
-   * - vdd, vddd
+   * - vdd
+     - 1.08 to 1.32 V
+   * - vddd, apart from vdd
      - 1.08 to 1.32 V
    * - temperature
      - -40 to 85 C

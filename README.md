@@ -78,9 +78,15 @@ sign-off command that judges every figure against the specification's
 limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed stands in `signoff/pending`.
 
-Set up, draw the core and run every bench at tt:
+Set up, draw and extract the core and run every bench at tt:
 
-    make setup && make layout && make main
+    make setup && make extracted && make main
+
+`make extracted` draws the core, extracts it with Magic through `signoff
+extract`, reduces that netlist with layout/reduce.py and takes the benches'
+probe lists from it. Every bench of signoff/tflna.toml simulates that
+reduced netlist, so it must be made again after any change to a core cell
+or to layout/core.py. It is never committed.
 
 Pass the tests (measurement, model and counter tests, then `signoff run` on
 signoff/core.toml and signoff/tflna.toml over all corners and mismatch), as
@@ -109,7 +115,7 @@ The project is laid out as follows.
 | rtl/ | fcount, the test-mode counter in SystemVerilog, delivered beside the analog top level |
 | verif/ | the counter's self-checking testbench, its reset test and the readout co-simulation |
 | flow/ | the counter's OpenROAD flow settings, constraints and script |
-| layout/ | the gdstk script that draws the resonator core from the kit's device cells into build/layout |
+| layout/ | the gdstk script that draws the resonator core from the kit's device cells into build/layout, the reduction of its extraction and the probe lists taken from it |
 | benches/ | ngspice decks, one a group of rows, and their shared fixtures |
 | meas/ | S-parameters, peak, mu, coverage, transient and stress measurements, with `python3 -m meas.post` |
 | sizing/ | device sweeps, their tables and the first-cut sizing script |
