@@ -42,4 +42,9 @@ Cfdiv  fdiv  0     50f
 * 100 iterations and gmin stepping finds the point, at half the cost of 500.
 .nodeset v(xdut.tp)=1.2 v(xdut.tn)=1.2 v(xdut.vref_in)=0.8 v(xdut.vref_out)=0.8
 .nodeset v(xdut.xcore.vbq)=0.8 v(outp)=1.07 v(outn)=1.07
-.options itl1=100
+.options itl1=100 gminfactor=3
+
+* Decks with a long transient add .options klu, which halves their time. The
+* others keep the sparse solver: KLU met a singular matrix at the operating
+* point of two of the 30 slow_hot mismatch samples that sparse solves, and it
+* breaks .noise.

@@ -5,7 +5,6 @@ tflna gain: Sdd21 and Sdd11 at ccode 8, default Q code
 
 .param ccode=8 qcode=8 test=0
 .include benches/fixture.spice
-.options klu
 .include benches/ports.spice
 Vtest  tests 0     {vddd*test}
 

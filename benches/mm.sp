@@ -5,7 +5,6 @@ tflna mm: Scd21 against Sdd21 at f0, one mismatch sample
 
 .param ccode=8 qcode=8 test=0
 .include benches/fixture.spice
-.options klu
 .include benches/ports.spice
 Vtest  tests 0     {vddd*test}
 

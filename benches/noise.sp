@@ -6,7 +6,6 @@ tflna noise: noise figure at f0, ccode 8, default Q code
 * is added by formula, so the figure holds at every corner temperature.
 
 .param ccode=8 qcode=8 test=0
-* The default sparse solver stays here, because KLU breaks .noise.
 .include benches/fixture.spice
 Vtest  tests 0     {vddd*test}
 

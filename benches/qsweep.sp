@@ -5,7 +5,6 @@ tflna qsweep: Sdd21 over the 16 Q codes at ccode 8
 
 .param ccode=8 qcode=0 test=0
 .include benches/fixture.spice
-.options klu
 .include benches/ports.spice
 Vtest  tests 0     {vddd*test}
 

@@ -5,7 +5,6 @@ tflna stab: mu of the differential two-port at Q code 15
 
 .param ccode=0 qcode=15 test=0
 .include benches/fixture.spice
-.options klu
 .include benches/ports.spice
 Vtest  tests 0     {vddd*test}
 

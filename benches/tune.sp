@@ -5,7 +5,6 @@ tflna tune: f0 and -3 dB band over the 16 capacitor codes
 
 .param ccode=0 qcode=8 test=0
 .include benches/fixture.spice
-.options klu
 .include benches/ports.spice
 Vtest  tests 0     {vddd*test}
 

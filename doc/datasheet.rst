@@ -80,6 +80,10 @@ a side with a Q of 15, placed outside the IP.
      - PMOS mirror from iref, a copy of one lna_in instance as its reference,
        and lna_out's reference diode
      - 0.45 mA
+   * - lshift
+     - nine level shifters (ccode, qcode and test) from vddd into the vdd
+       domain, a cross-coupled latch with no static current
+     - leakage
    * - cml2cmos, div16
      - AC-coupled self-biased converter and a TSPC divide-by-16, on only in
        test mode
@@ -92,6 +96,8 @@ a side with a Q of 15, placed outside the IP.
 =======
 
 The ports are listed in the following table. Digital inputs use vddd levels.
+ccode, qcode and test cross into the vdd domain through level shifters
+inside the IP, and the readout takes test at vddd levels.
 
 .. list-table::
    :header-rows: 1
