@@ -2,6 +2,7 @@
 # blocks.py  block decks and their admittances at one corner
 # ============================================================================
 
+import re
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -24,20 +25,20 @@ STEPS_PER_CYCLE = 64
 # default tolerance would blur.
 STAGE_OPTIONS = ".options reltol=1e-5\n"
 
-# Instances of the pair and its limiter whose collector currents are read,
-# one per side. Every instance of a side carries the same current.
-PAIR_DEVICES  = ("xqp1", "xqp2", "xqp3", "xqp4")
-LIMIT_DEVICES = ("xqlp1", "xqlp2")
+# The core is one block, drawn and extracted, with its wiring outside. The
+# limiter's transistors are found in the netlist by their collector on the
+# tank and their base on the limiter's net, since the extraction renumbers
+# the devices. The pair's own current is read at the tank ports.
+LIMIT_BASE = re.compile(r"xpair_l[pn]")
 
 BLOCKS = {
-    "bank":   ({"cparasitic"}, {"capbank"}),
-    "pair":   ({"bias"}, {"qpair", "qdac"}),
-    "input":  ({"bias", "lna_in"}, set()),
-    "output": ({"bias", "lna_out", "cml2cmos", "div16"}, set()),
+    "core":   {"bias", "cparasitic", "core"},
+    "input":  {"bias", "lna_in"},
+    "output": {"bias", "lna_out", "cml2cmos", "div16"},
 }
 NODESETS = {
     "bias":    ["v(xpart.vref_in)=0.8", "v(xpart.vref_out)=0.8"],
-    "qpair":   ["v(xpart.xcore.vbq)=0.8"],
+    "core":    ["v(xpart.xcore.vbq)=0.8"],
     "lna_out": ["v(outp)=1.07", "v(outn)=1.07"],
 }
 
@@ -45,27 +46,26 @@ NODESETS = {
 # ---------------------------------------------------------------- fixture
 def fixture(corner, block, params):
     top = netlist.subckts(spice.TOP.read_text())["tflna"]
-    core = netlist.subckts(spice.CORE.read_text())["core"]
-    keep_top, keep_core = BLOCKS[block]
-    ports, text = netlist.variant(top, core, block, keep_top, keep_core)
+    keep = BLOCKS[block]
+    ports, text = netlist.variant(top, f"{block}_part", keep)
     nodes = ["0" if port == "vss" else port for port in ports]
-    nodesets = [entry for model in keep_top | keep_core
+    nodesets = [entry for model in sorted(keep)
                 for entry in NODESETS.get(model, [])]
     settings = " ".join(f"{key}={value}" for key, value in params.items())
     lines = [corner.preamble(f"tflna model: {block} block"),
              text,
              f".param {settings}",
              "Vdd    vdd   0     {vdd}",
-             "Vddd   vddd  0     {vdd}",
+             "Vddd   vddd  0     {vddd}",
              "Bref   iref  0     I = iref27*(temper+273.15)/300.15",
              "Rref   iref  0     10meg",
-             "Vtest  test  0     {vdd*test}"]
+             "Vtest  test  0     {vddd*test}"]
     for bit in range(4):
-        lines.append(f"Vc{bit} c{bit} 0 {{vdd*(floor(ccode/{2 ** bit})"
+        lines.append(f"Vc{bit} c{bit} 0 {{vddd*(floor(ccode/{2 ** bit})"
                      f"-2*floor(ccode/{2 ** (bit + 1)}))}}")
-        lines.append(f"Vq{bit} q{bit} 0 {{vdd*(floor(qcode/{2 ** bit})"
+        lines.append(f"Vq{bit} q{bit} 0 {{vddd*(floor(qcode/{2 ** bit})"
                      f"-2*floor(qcode/{2 ** (bit + 1)}))}}")
-    lines.append(f"Xpart {' '.join(nodes)} {block}")
+    lines.append(f"Xpart {' '.join(nodes)} {block}_part")
     if nodesets:
         lines.append(".nodeset " + " ".join(nodesets))
     lines.append(".options itl1=500")
@@ -89,33 +89,40 @@ TANK_SINE  = ["Vtp    tp    0     dc {vdd} sin({vdd} {amp} {freq})",
 
 
 # ---------------------------------------------------------------- small signal
-def bank_deck(corner):
-    body = []
-    for code in CODES:
-        body += [f"alterparam ccode={code}", "reset", ac_line(),
-                 f"wrdata bank_c{code}.dat i(vtp) i(vtn)"]
-    return fixture(corner, "bank", {"ccode": 0, "qcode": 8, "test": 0}) + \
-        "\n".join(TANK_DRIVE) + "\n" + control(body)
-
-
-def pair_points(test):
+def core_points(test):
     if test:
         return [(8, code) for code in CODES]
     return [(8, code) for code in CODES] + [(q, 8) for q in PAIR_QCODES]
 
 
-def pair_deck(corner, test):
-    probes = [f"@q.xpart.xcore.xpair.{device}.qnpn13g2[ic]"
-              for device in PAIR_DEVICES + LIMIT_DEVICES]
+def limiter_probes(corner):
+    """Collector current probes of the limiter's transistors, one list a
+    side, from the core in the corner's netlist."""
+    cells = netlist.subckts(corner.netlist.read_text())
+    sides = {"tp": [], "tn": []}
+    for path, model, nodes in netlist.devices(cells, "core"):
+        if model == "npn13g2" and len(nodes) == 4 and nodes[0] in sides \
+                and LIMIT_BASE.fullmatch(nodes[1]):
+            sides[nodes[0]].append(f"@q.xpart.xcore.{path}.qnpn13g2[ic]")
+    if not sides["tp"] or len(sides["tp"]) != len(sides["tn"]):
+        raise SimError(f"{corner.netlist}: limiter transistors {len(sides['tp'])} "
+                       f"and {len(sides['tn'])} a side")
+    return sides["tp"] + sides["tn"]
+
+
+def core_deck(corner, test, probes=()):
+    """The core's tp-tn admittance at each point, and the DC current into
+    the tank ports with, in test mode, the limiter's share of it."""
     body = []
-    for qcode, ccode in pair_points(test):
+    for qcode, ccode in core_points(test):
         body += [f"alterparam qcode={qcode}", f"alterparam ccode={ccode}",
                  "reset", "op",
-                 f"echo pairdc {qcode} {ccode} "
+                 "let tank_p = i(vtp)", "let tank_n = i(vtn)",
+                 f"echo coredc {qcode} {ccode} $&tank_p $&tank_n "
                  + " ".join(f"$&{probe}" for probe in probes),
                  ac_line(),
-                 f"wrdata pair_q{qcode}_c{ccode}.dat i(vtp) i(vtn)"]
-    return fixture(corner, "pair", {"ccode": 0, "qcode": 8, "test": int(test)}) + \
+                 f"wrdata core_q{qcode}_c{ccode}.dat i(vtp) i(vtn)"]
+    return fixture(corner, "core", {"ccode": 0, "qcode": 8, "test": int(test)}) + \
         "\n".join(TANK_DRIVE) + "\n" + control(body)
 
 
@@ -197,11 +204,11 @@ def output_sine_deck(corner, freq):
                            OUTPUT_AMPS, ["i(vop)", "i(von)"])
 
 
-def pair_sine_deck(corner, freq, test, ccode, amps):
+def core_sine_deck(corner, freq, test, ccode, amps):
     params = {"ccode": ccode, "qcode": 8, "test": int(test), "amp": amps[0],
               "freq": f"{freq:.6g}"}
-    stem = f"pair_sine_t{int(test)}_c{ccode}"
-    return fixture(corner, "pair", params) + \
+    stem = f"core_sine_t{int(test)}_c{ccode}"
+    return fixture(corner, "core", params) + \
         "\n".join(TANK_SINE) + "\n" + \
         sine_control(stem, amps, freq, ["i(vtp)", "i(vtn)"])
 
@@ -216,45 +223,42 @@ def differential(data, plus, minus):
 @dataclass
 class Blocks:
     """Differential admittances against frequency (1 V differential drive)
-    and the figures of the large-signal runs."""
+    and the figures of the large-signal runs. The core's admittance holds
+    the bank, the pair and the wiring together."""
     f: np.ndarray
-    bank: dict = field(default_factory=dict)        # ccode -> Y
-    pair: dict = field(default_factory=dict)        # (test, q, c) -> Y
+    core: dict = field(default_factory=dict)        # (test, q, c) -> Y
     pair_current: dict = field(default_factory=dict)   # (test, q, c) -> A a side
-    limit_current: dict = field(default_factory=dict)  # (test, q, c) -> A a side
+    limit_current: dict = field(default_factory=dict)  # (1, q, c) -> A a side
     input: dict = field(default_factory=dict)       # (test, "y11".."y22") -> Y
     output: dict = field(default_factory=dict)      # "y11".."y22", "tap" -> Y
     input_sine: list = field(default_factory=list)  # (amp, fundamental current)
     output_sine: list = field(default_factory=list)
-    pair_sine: dict = field(default_factory=dict)   # (test, c) -> [(amp, Y)]
+    core_sine: dict = field(default_factory=dict)   # (test, c) -> [(amp, Y)]
     sine_freq: float = 0.0
 
 
-def read_bank(folder, blocks):
-    for code in CODES:
-        f, data = spice.read_table(folder / f"bank_c{code}.dat",
-                                   ["i(vtp)", "i(vtn)"], complex_values=True)
-        blocks.f = check_grid(blocks.f, f, folder)
-        blocks.bank[code] = differential(data, "i(vtp)", "i(vtn)")
-
-
-def read_pair(folder, log, test, blocks):
-    rows = spice.echoed(log, "pairdc")
-    points = pair_points(test)
-    if len(rows) != len(points):
-        raise SimError(f"{folder}: {len(rows)} operating points, "
-                       f"{len(points)} expected")
-    pairs = len(PAIR_DEVICES)
+def read_core(folder, log, test, blocks, limiters=0):
+    """Admittance and currents of every point. The tank ports carry the
+    pair's and the limiter's collector currents and nothing else at DC."""
+    rows = spice.echoed(log, "coredc")
+    points = core_points(test)
+    if len(rows) != len(points) or rows.shape[1] != 4 + limiters:
+        raise SimError(f"{folder}: {len(rows)} operating points of "
+                       f"{rows.shape[1] - 2} currents, {len(points)} of "
+                       f"{2 + limiters} expected")
     for (qcode, ccode), row in zip(points, rows):
         if (row[0], row[1]) != (qcode, ccode):
             raise SimError(f"{folder}: operating point out of order")
         key = (int(test), qcode, ccode)
-        blocks.pair_current[key] = float(np.sum(row[2:2 + pairs]))
-        blocks.limit_current[key] = float(np.sum(row[2 + pairs:]))
-        f, data = spice.read_table(folder / f"pair_q{qcode}_c{ccode}.dat",
+        tank = -(row[2] + row[3]) / 2
+        limit = float(np.sum(row[4:])) / 2
+        if test:
+            blocks.limit_current[key] = limit
+        blocks.pair_current[key] = tank - limit
+        f, data = spice.read_table(folder / f"core_q{qcode}_c{ccode}.dat",
                                    ["i(vtp)", "i(vtn)"], complex_values=True)
         blocks.f = check_grid(blocks.f, f, folder)
-        blocks.pair[key] = differential(data, "i(vtp)", "i(vtn)")
+        blocks.core[key] = differential(data, "i(vtp)", "i(vtn)")
 
 
 def read_input(folder, blocks):
@@ -308,33 +312,32 @@ def check_grid(reference, f, folder):
 
 # ---------------------------------------------------------------- runs
 def small_signal(corner, folder, test_mode=False, pool=None):
-    decks = [("bank", bank_deck(corner)),
-             ("pair_normal", pair_deck(corner, False)),
+    decks = [("core_normal", core_deck(corner, False)),
              ("input", input_deck(corner)),
              ("output", output_deck(corner))]
     if test_mode:
-        decks.append(("pair_test", pair_deck(corner, True)))
+        probes = limiter_probes(corner)
+        decks.insert(1, ("core_test", core_deck(corner, True, probes)))
     done = spice.run_all(folder, decks, pool)
     blocks = Blocks(f=np.array([]))
-    read_bank(done["bank"], blocks)
-    read_pair(done["pair_normal"], (done["pair_normal"] / "pair_normal.log").read_text(),
+    read_core(done["core_normal"], (done["core_normal"] / "core_normal.log").read_text(),
               False, blocks)
     if test_mode:
-        read_pair(done["pair_test"], (done["pair_test"] / "pair_test.log").read_text(),
-                  True, blocks)
+        read_core(done["core_test"], (done["core_test"] / "core_test.log").read_text(),
+                  True, blocks, len(probes))
     read_input(done["input"], blocks)
     read_output(done["output"], blocks)
     return blocks
 
 
 def large_signal(corner, folder, blocks, freq, test_codes=(), pool=None):
-    """Compression of both stages and of the pair at freq, and the pair with
+    """Compression of both stages and of the core at freq, and the core with
     its limiter in test mode at each of test_codes."""
-    decks = [("input_sine", input_sine_deck(corner, freq)),
-             ("output_sine", output_sine_deck(corner, freq)),
-             ("pair_sine_t0_c8", pair_sine_deck(corner, freq, False, 8, PAIR_AMPS))]
-    decks += [(f"pair_sine_t1_c{code}",
-               pair_sine_deck(corner, freq, True, code, TEST_AMPS))
+    decks = [("core_sine_t0_c8", core_sine_deck(corner, freq, False, 8, PAIR_AMPS)),
+             ("input_sine", input_sine_deck(corner, freq)),
+             ("output_sine", output_sine_deck(corner, freq))]
+    decks += [(f"core_sine_t1_c{code}",
+               core_sine_deck(corner, freq, True, code, TEST_AMPS))
               for code in test_codes]
     done = spice.run_all(folder, decks, pool)
     blocks.sine_freq = freq
@@ -342,10 +345,10 @@ def large_signal(corner, folder, blocks, freq, test_codes=(), pool=None):
                                   freq, "i(vtp)", "i(vtn)")
     blocks.output_sine = read_sine(done["output_sine"], "output_sine",
                                    OUTPUT_AMPS, freq, "i(vop)", "i(von)")
-    blocks.pair_sine[(0, 8)] = read_sine(done["pair_sine_t0_c8"], "pair_sine_t0_c8",
+    blocks.core_sine[(0, 8)] = read_sine(done["core_sine_t0_c8"], "core_sine_t0_c8",
                                          PAIR_AMPS, freq, "i(vtp)", "i(vtn)")
     for code in test_codes:
-        stem = f"pair_sine_t1_c{code}"
-        blocks.pair_sine[(1, code)] = read_sine(done[stem], stem, TEST_AMPS,
+        stem = f"core_sine_t1_c{code}"
+        blocks.core_sine[(1, code)] = read_sine(done[stem], stem, TEST_AMPS,
                                                 freq, "i(vtp)", "i(vtn)")
     return blocks

@@ -69,18 +69,10 @@ def model_of(line):
 
 
 # ---------------------------------------------------------------- variants
-def variant(top, core, name, keep_top, keep_core):
-    """The top level cut down to the named block models, with tp and tn
-    brought out as ports. Returns the text of both new subcircuits."""
-    core_name = f"{name}_core"
-    body = []
-    for line in top.lines:
-        model = model_of(line)
-        if model == core.name and keep_core:
-            body.append(re.sub(rf"\b{core.name}\b", core_name, line))
-        elif model in keep_top:
-            body.append(line)
-    core_body = [line for line in core.lines if model_of(line) in keep_core]
+def variant(top, name, keep):
+    """The top level cut down to the instances of the named models, with tp
+    and tn brought out as ports. Returns the ports and the subcircuit text."""
+    body = [line for line in top.lines if model_of(line) in keep]
 
     # ports that the kept instances still use
     used = set()
@@ -89,10 +81,38 @@ def variant(top, core, name, keep_top, keep_core):
     ports = [port for port in top.ports if port in used]
     ports += [node for node in ("tp", "tn") if node not in ports]
     text = [f".subckt {name} {' '.join(ports + top.params)}", *body, f".ends {name}"]
-    if keep_core:
-        text = [f".subckt {core_name} {' '.join(core.ports + core.params)}", *core_body,
-                f".ends {core_name}", *text]
     return ports, "\n".join(text) + "\n"
+
+
+# ---------------------------------------------------------------- flat devices
+def devices(cells, name):
+    """Every leaf instance under a subcircuit as (path, model, nodes), with
+    the subcircuits of cells expanded. An inner net is named by its
+    instance path joined with underscores (xpair_lp), as the extraction
+    names it, so a schematic and its extraction give the same nodes."""
+    lookup = {cell.lower(): value for cell, value in cells.items()}
+    found = []
+
+    def walk(cell, path, mapping):
+        for line in cell.lines:
+            tokens = words(line)
+            if tokens[0][0].lower() != "x":
+                continue
+            model = model_of(line).lower()
+            nodes = [word.lower() for word in tokens[1:] if "=" not in word][:-1]
+            flat = [mapping.get(node, "_".join(path + [node])) for node in nodes]
+            child = lookup.get(model)
+            here = path + [tokens[0].lower()]
+            if child is None:
+                found.append((".".join(here), model, flat))
+            else:
+                walk(child, here, dict(zip((port.lower() for port in child.ports), flat)))
+
+    top = lookup.get(name.lower())
+    if top is None:
+        raise SimError(f"the netlist holds no subcircuit {name}")
+    walk(top, [], {port.lower(): port.lower() for port in top.ports})
+    return found
 
 
 # ---------------------------------------------------------------- coil

@@ -21,10 +21,38 @@ def split(name, y, freq):
     return {f"{name}_g": g, f"{name}_c": c}
 
 
-# ---------------------------------------------------------------- small signal
+# ---------------------------------------------------------------- core
+# The core is characterised whole. The pair's line comes from the Q codes at
+# ccode 8, where the bank stands still, and the bank is what remains of the
+# core at each ccode once the pair's current-dependent part is taken off.
+# The core's admittance cannot tell the pair's loss at zero current from the
+# bank's, so the line's intercept stays with the bank and pair_g and pair_c
+# are zero.
+def pair_slope(blocks, freq):
+    """Conductance and capacitance slopes of the core against the pair's
+    current a side, normal mode, ccode 8."""
+    keys = [key for key in blocks.core if key[0] == 0 and key[2] == 8]
+    if len(keys) < 3:
+        raise SimError(f"{len(keys)} Q codes at ccode 8, at least 3 needed")
+    current = np.array([blocks.pair_current[key] for key in keys])
+    y = np.array([fit.at(blocks.f, blocks.core[key], freq) for key in keys])
+    g_slope, _, _ = fit.line(current, y.real)
+    c_slope, _, _ = fit.line(current, y.imag / omega(freq))
+    return g_slope, c_slope
+
+
+def bank(blocks, freq):
+    """The core's admittance at each ccode with the pair's current-dependent
+    part taken off, normal mode, Q code 8."""
+    g_slope, c_slope = pair_slope(blocks, freq)
+    slope = g_slope + 1j * omega(freq) * c_slope
+    return {key[2]: fit.at(blocks.f, blocks.core[key], freq)
+            - slope * blocks.pair_current[key]
+            for key in blocks.core if key[0] == 0 and key[1] == 8}
+
+
 def tank(blocks, freq):
-    off, bits, _ = fit.bank_bits({code: fit.at(blocks.f, y, freq)
-                                  for code, y in blocks.bank.items()})
+    off, bits, _ = fit.bank_bits(bank(blocks, freq))
     values = {"tank_g": off.real, "tank_c": off.imag / omega(freq)}
     for bit, y in enumerate(bits):
         values[f"bit{bit}_g"] = y.real
@@ -65,30 +93,30 @@ def stages(blocks, freq):
     return values
 
 
-def pair_line(blocks, freq, test, limit_swing=None):
-    """Pair conductance and capacitance against its current a side. In test
-    mode the limiter's small-signal conductance is taken off first."""
-    keys = [key for key in blocks.pair if key[0] == int(test)]
+def test_line(blocks, freq, limit_swing, banks):
+    """Test-mode pair conductance and capacitance against its current a
+    side, from the core with the bank and the limiter's small-signal
+    conductance taken off."""
+    keys = [key for key in blocks.core if key[0] == 1]
     if len(keys) < 2:
-        raise SimError(f"{len(keys)} pair points in {'test' if test else 'normal'} mode")
+        raise SimError(f"{len(keys)} core points in test mode")
     current = np.array([blocks.pair_current[key] for key in keys])
-    y = np.array([fit.at(blocks.f, blocks.pair[key], freq) for key in keys])
-    g = y.real
-    if test:
-        g = g - np.array([blocks.limit_current[key] for key in keys]) / limit_swing / 2
+    y = np.array([fit.at(blocks.f, blocks.core[key], freq) - banks[key[2]]
+                  for key in keys])
+    g = y.real - np.array([blocks.limit_current[key] for key in keys]) / limit_swing / 2
     g_slope, g_zero, _ = fit.line(current, g)
     c_slope, c_zero, _ = fit.line(current, y.imag / omega(freq))
     return g_slope, g_zero, c_slope, c_zero
 
 
 def pair(blocks, freq, vt):
-    slope, g_zero, c_slope, c_zero = pair_line(blocks, freq, False)
+    slope, c_slope = pair_slope(blocks, freq)
     if slope >= 0:
         raise SimError("pair conductance does not fall with its current")
     normal = {key[1:]: value for key, value in blocks.pair_current.items()
               if key[0] == 0}
     (fixed, qstep, cstep), _ = fit.dac(normal)
-    return {"pair_share": -slope * vt, "pair_g": g_zero, "pair_c": c_zero,
+    return {"pair_share": -slope * vt, "pair_g": 0.0, "pair_c": 0.0,
             "pair_c_slope": c_slope, "pair_fixed": fixed, "pair_qstep": qstep,
             "pair_cstep": cstep}
 
@@ -107,21 +135,24 @@ def stage_distortion(blocks, values):
 
 
 def pair_swing(blocks, vt):
+    """The pair's tanh swing from the core's sine runs at ccode 8, where the
+    bank's conductance stays linear under the pair's compressing one."""
     freq = blocks.sine_freq
     small = pair(blocks, freq, vt)
     current = blocks.pair_current[(0, 8, 8)]
-    amps, phasors = zip(*blocks.pair_sine[(0, 8)])
+    negative = small["pair_share"] * current / vt
+    linear = bank(blocks, freq)[8].real
+    amps, phasors = zip(*blocks.core_sine[(0, 8)])
     differential = 2 * np.array(amps)
     targets = np.real(np.array(phasors)) / differential
-    swing, _ = fit.tanh_swing(small["pair_g"], small["pair_share"] * current / vt,
-                              differential, targets)
+    swing, _ = fit.tanh_swing(linear, negative, differential, targets)
     return {"pair_swing": swing}
 
 
 def test_mode(blocks, freq, vt):
     """Pair at its test current with the limiter, fitted to the small-signal
     runs of every ccode and the sine runs of the codes that have them."""
-    keys = sorted(key for key in blocks.pair if key[0] == 1)
+    keys = sorted(key for key in blocks.core if key[0] == 1)
     codes = np.array([key[2] for key in keys])
     current = np.array([blocks.pair_current[key] for key in keys])
     cstep, fixed, _ = fit.line(codes, current)
@@ -133,32 +164,37 @@ def test_mode(blocks, freq, vt):
     values = {"pair_test": fixed, "pair_test_cstep": cstep,
               "limit_current": idle[0], "limit_bit2": idle[1], "limit_bit3": idle[2]}
 
-    sine_codes = sorted(code for test, code in blocks.pair_sine if test == 1)
+    sine_codes = sorted(code for test, code in blocks.core_sine if test == 1)
     if not sine_codes:
         raise SimError("no test-mode sine runs")
+    banks = bank(blocks, freq)
+    if blocks.sine_freq != freq:
+        raise SimError("test-mode fit and sine runs at different frequencies")
     limit_swing = vt / 0.9
     swing = 0.3
     for _ in range(LIMIT_PASSES):
-        slope, g_zero, c_slope, c_zero = pair_line(blocks, freq, True, limit_swing)
+        slope, g_zero, c_slope, c_zero = test_line(blocks, freq, limit_swing, banks)
         share = -slope * vt
         limit_swing, swing = limiter(blocks, vt, share, g_zero, values,
-                                     sine_codes, limit_swing, swing)
+                                     sine_codes, limit_swing, swing, banks)
     values.update({"test_share": share, "test_g": g_zero, "test_c": c_zero,
                    "test_c_slope": c_slope, "test_swing": swing,
                    "limit_swing": limit_swing})
-    values["test_c_swing"] = swing_capacitance(blocks, values, sine_codes)
+    values["test_c_swing"] = swing_capacitance(blocks, values, sine_codes, banks)
     return values
 
 
-def limiter(blocks, vt, share, g_zero, values, codes, limit_swing, swing):
-    """Limiter swing and pair tanh swing that meet the test-mode sine runs."""
+def limiter(blocks, vt, share, g_zero, values, codes, limit_swing, swing, banks):
+    """Limiter swing and pair tanh swing that meet the test-mode sine runs,
+    with the bank's linear conductance taken off."""
     cases = []
     for code in codes:
         current = values["pair_test"] + values["pair_test_cstep"] * code
         idle = values["limit_current"] + ((code >> 2) & 1) * values["limit_bit2"] \
             + ((code >> 3) & 1) * values["limit_bit3"]
-        for amp, phasor in blocks.pair_sine[(1, code)]:
-            cases.append((current, idle, amp, phasor.real / (2 * amp)))
+        for amp, phasor in blocks.core_sine[(1, code)]:
+            cases.append((current, idle, amp,
+                          phasor.real / (2 * amp) - banks[code].real))
 
     def error(logs):
         limit_s, pair_s = np.exp(logs)
@@ -180,15 +216,16 @@ def limiter(blocks, vt, share, g_zero, values, codes, limit_swing, swing):
     return tuple(float(value) for value in np.exp(result.x))
 
 
-def swing_capacitance(blocks, values, codes):
+def swing_capacitance(blocks, values, codes, banks):
     """Cubic charge term of the test-mode pair, from the sine runs'
-    susceptance above the small-signal capacitance."""
+    susceptance above the bank's and the small-signal capacitance."""
     freq = blocks.sine_freq
     rows, targets = [], []
     for code in codes:
         current = values["pair_test"] + values["pair_test_cstep"] * code
-        small = values["test_c"] + values["test_c_slope"] * current
-        for amp, phasor in blocks.pair_sine[(1, code)]:
+        small = values["test_c"] + values["test_c_slope"] * current \
+            + banks[code].imag / omega(freq)
+        for amp, phasor in blocks.core_sine[(1, code)]:
             differential = 2 * amp
             capacitance = phasor.imag / differential / omega(freq)
             rows.append(differential ** 2 / 4)

@@ -13,7 +13,6 @@ import numpy as np
 
 ROOT      = Path(__file__).resolve().parents[1]
 TOP       = ROOT / "cells" / "tflna.spice"
-CORE      = ROOT / "cells" / "core.spice"
 WORKERS   = 3
 TIMEOUT_S = 1200
 

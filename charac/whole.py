@@ -20,7 +20,7 @@ def deck(corner, codes):
         corner.preamble("tflna model: transistor Sdd21 by ccode").rstrip(),
         ".param ccode=0 qcode=8 test=0",
         f".include {FIXTURE}",
-        "Vtest  tests 0     {vdd*test}",
+        "Vtest  tests 0     {vddd*test}",
         "Vsp    sp    0     dc 0 ac 0.5",
         "Vsn    sn    0     dc 0 ac -0.5",
         "Rsp    sp    xp    50",
@@ -42,7 +42,7 @@ def ports_deck(corner, code):
         f".param ccode={code} qcode=8 test=0",
         f".include {FIXTURE}",
         f".include {PORTS}",
-        "Vtest  tests 0     {vdd*test}",
+        "Vtest  tests 0     {vddd*test}",
         blocks.control(body)]) + "\n"
 
 

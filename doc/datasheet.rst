@@ -617,10 +617,18 @@ table.
        term into the 50 ohm loads
 
 Every parameter comes from block simulations made by the model bench at the
-corner being run (``python3 -m charac.model`` through signoff): the bank at
-16 codes, the pair and its DAC at 20 normal-mode and 16 test-mode points,
-lna_in and lna_out as two-ports in both modes, and sine runs for the
-third-order terms and the pair's compression. The admittances are taken at
+corner being run (``python3 -m charac.model`` through signoff): the core
+at 20 normal-mode and 16 test-mode points, lna_in and lna_out as two-ports
+in both modes, and sine runs for the third-order terms and the pair's
+compression. The core is simulated whole, as drawn and extracted, so the
+bank and the pair are taken apart from its tp-tn admittance. The pair's
+current a side is the DC current into a tank port (less the limiter's
+collector current in test mode, whose transistors are found in the
+netlist by their base net). The Q codes at ccode 8 give the pair's
+conductance and capacitance against its current, and the bank at each
+ccode is the core with that part taken off. The pair's loss at zero
+current cannot be told from the bank's, so it is carried in the bank's
+off-state values and the card's pair_g and pair_c are zero. The admittances are taken at
 the model's own f0 for each code, which is found again until it moves by
 less than 0.01 %. The bench then runs the whole circuit at the 16 capacitor
 codes and the model beside it, and prints the worst difference of peak

@@ -153,10 +153,46 @@ Xin    inp inn tp tn vdd vss  lna_in
 Xcore  tp tn vdd vss  core
 .ends tflna
 """)["tflna"]
-    core = netlist.subckts(".subckt core tp tn vdd vss\nXpair tp tn vss qpair\n"
-                           "Xbank tp tn vdd vss capbank\n.ends core\n")["core"]
-    ports, text = netlist.variant(top, core, "bank", {"cparasitic"}, {"capbank"})
+    ports, text = netlist.variant(top, "core_part", {"cparasitic", "core"})
     assert ports == ["vdd", "vss", "tp", "tn"]
     assert "c={30f + wire}" in text and "wire=40f" in text
-    assert "Xbank" in text and "Xpair" not in text and "Xin" not in text
-    assert "bank_core" in text
+    assert "Xcore" in text and "Xin" not in text and "XL1" not in text
+    assert text.startswith(".subckt core_part vdd vss tp tn wire=40f")
+
+
+# A core drawn as a hierarchy and the same core flat, as an extraction
+# gives it: renumbered devices, inner nets named by their instance path.
+HIERARCHY = """
+.subckt core tp tn vbq vss
+Xpair  tp tn vbq vss  qpair
+Cw     tp tn 1f
+.ends core
+.subckt qpair tp tn vbq vss
+XQp1   tp   bp   vss  vss npn13G2 Nx=1
+XQlp1  tp   lp   vss  vss npn13G2 Nx=1
+XQln1  tn   ln   vss  vss npn13G2 Nx=1
+XRl    vbq  lp   vss  rppd w=0.5u l=9.8u
+.ends qpair
+"""
+FLAT = """
+.subckt core tp tn vbq vss
+X7     tp   xpair_bp  vss  vss npn13g2 nx=1
+X12    tp   xpair_lp  vss  vss npn13g2 nx=1
+X3     tn   xpair_ln  vss  vss npn13g2 nx=1
+X40    vbq__a_1t0 xpair_lp vss rppd l=9.8u w=0.5u
+.ends core
+"""
+
+
+def test_devices_of_hierarchy_and_flat_core():
+    nested = netlist.devices(netlist.subckts(HIERARCHY), "core")
+    flat = netlist.devices(netlist.subckts(FLAT), "core")
+    assert nested == [("xpair.xqp1", "npn13g2", ["tp", "xpair_bp", "vss", "vss"]),
+                      ("xpair.xqlp1", "npn13g2", ["tp", "xpair_lp", "vss", "vss"]),
+                      ("xpair.xqln1", "npn13g2", ["tn", "xpair_ln", "vss", "vss"]),
+                      ("xpair.xrl", "rppd", ["vbq", "xpair_lp", "vss"])]
+    assert [nodes for _, model, nodes in flat if model == "npn13g2"] == \
+        [nodes for _, model, nodes in nested if model == "npn13g2"]
+    assert flat[1][0] == "x12"
+    with pytest.raises(SimError):
+        netlist.devices(netlist.subckts(FLAT), "qpair")
