@@ -42,6 +42,15 @@ NODESETS = {
     "lna_out": ["v(outp)=1.07", "v(outn)=1.07"],
 }
 
+# The extraction splits the base feeds and the limiter's divider into
+# chains of rppd pieces. At slow_cold the first plain Newton pass found a
+# singular matrix in those chains, and without a start on the bases gmin
+# stepping did too, so the core's operating point goes straight to gmin
+# stepping from these bases. Every core point needed gmin stepping anyway.
+BASES = ("xpair_bp", "xpair_bn", "xdac_br")
+BASE_START = 0.8
+CORE_OPTIONS = ".options noopiter"
+
 
 # ---------------------------------------------------------------- fixture
 def fixture(corner, block, params):
@@ -51,6 +60,11 @@ def fixture(corner, block, params):
     nodes = ["0" if port == "vss" else port for port in ports]
     nodesets = [entry for model in sorted(keep)
                 for entry in NODESETS.get(model, [])]
+    if "core" in keep:
+        core = netlist.subckts(corner.netlist.read_text()).get("core")
+        if core is None:
+            raise SimError(f"{corner.netlist}: no core subcircuit")
+        nodesets += [f"v({core_node(core, net)})={BASE_START}" for net in BASES]
     settings = " ".join(f"{key}={value}" for key, value in params.items())
     lines = [corner.preamble(f"tflna model: {block} block"),
              text,
@@ -68,8 +82,22 @@ def fixture(corner, block, params):
     lines.append(f"Xpart {' '.join(nodes)} {block}_part")
     if nodesets:
         lines.append(".nodeset " + " ".join(nodesets))
+    if "core" in keep:
+        lines.append(CORE_OPTIONS)
     lines.append(".options itl1=500")
     return "\n".join(lines) + "\n"
+
+
+def core_node(core, net):
+    """Simulator name of a core net given in flat form (xpair_bp): the
+    extraction's own net, or the net inside the instance in a schematic."""
+    used = {word.lower() for line in core.lines for word in netlist.words(line)[1:]}
+    if net in used:
+        return f"xpart.xcore.{net}"
+    instance, _, inner = net.partition("_")
+    if any(netlist.words(line)[0].lower() == instance for line in core.lines):
+        return f"xpart.xcore.{instance}.{inner}"
+    raise SimError(f"the core holds no net {net}")
 
 
 def control(body):

@@ -628,13 +628,14 @@ netlist by their base net). The Q codes at ccode 8 give the pair's
 conductance and capacitance against its current, and the bank at each
 ccode is the core with that part taken off. The pair's loss at zero
 current cannot be told from the bank's, so it is carried in the bank's
-off-state values and the card's pair_g and pair_c are zero. The admittances are taken at
-the model's own f0 for each code, which is found again until it moves by
-less than 0.01 %. The bench then runs the whole circuit at the 16 capacitor
-codes and the model beside it, and prints the worst difference of peak
-Sdd21 (row model_match in section 5). At tt it also prints the model's
-IIP3 from a two-tone run at ccode 8 and Q code 8, at two tone levels that
-must agree within 1 dB.
+off-state values and the card's pair_g and pair_c are zero.
+
+The admittances are taken at the model's own f0 for each code, which is
+found again until it moves by less than 0.01 %. The bench then runs the
+whole circuit at the 16 capacitor codes and the model beside it, and
+prints the worst difference of peak Sdd21 (row model_match in section 5).
+At tt it also prints the model's IIP3 from a two-tone run at ccode 8 and Q
+code 8, at two tone levels that must agree within 1 dB.
 
 The model is meant for system simulation in normal mode and for the
 counter's testbench, which takes its 16 test frequencies from the model in

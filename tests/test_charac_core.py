@@ -7,7 +7,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from charac import blocks, fit, params
+from charac import blocks, fit, netlist, params
 from charac.spice import SimError
 
 FREQ  = 1.6e9
@@ -148,3 +148,13 @@ def test_core_currents_from_the_log(tmp_path):
     assert found.core[(1, 8, 5)][0] == pytest.approx(1e-3 - 2e-3j)
     with pytest.raises(SimError):
         blocks.read_core(tmp_path, "\n".join(lines[:-1]), True, found, limiters=4)
+
+
+def test_core_nodes_flat_and_nested():
+    flat = netlist.subckts(CELLS)["core"]
+    nested = netlist.subckts(".subckt core tp tn vbq vss\nXpair tp tn vbq vss qpair\n"
+                             ".ends core\n")["core"]
+    assert blocks.core_node(flat, "xpair_lp") == "xpart.xcore.xpair_lp"
+    assert blocks.core_node(nested, "xpair_bp") == "xpart.xcore.xpair.bp"
+    with pytest.raises(SimError):
+        blocks.core_node(nested, "xbank_g0")

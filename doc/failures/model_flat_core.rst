@@ -20,3 +20,18 @@ ports, the pair's line comes from the Q codes at ccode 8, and the bank is
 the core less that line at each ccode (charac/params.py). In test mode the
 limiter's collector current is taken off the port current, from the
 transistors whose base sits on the limiter's net in the corner's netlist.
+
+**Seen next.** At slow_cold the core's block deck stopped on "singular
+matrix" at a node inside the limiter's divider. The operating points
+themselves converged and gave smooth tank currents over the codes.
+
+**Cause.** The extraction splits the base feeds and the limiter's divider
+into chains of rppd pieces. The first plain Newton pass of an operating
+point failed there at some codes, and from a start with only vbq set,
+dynamic gmin stepping failed too before source stepping found the point.
+Every core point needed gmin stepping at every corner, tt included.
+
+**Fix.** The core's block decks set the pair's and the reference's bases
+to 0.8 V as a start and skip the plain Newton pass (``.options
+noopiter``). Both give the same tank currents as before, to the printed
+digits, at slow_cold ccode 5 and 7.
