@@ -42,11 +42,10 @@ NODESETS = {
     "lna_out": ["v(outp)=1.07", "v(outn)=1.07"],
 }
 
-# The extraction splits the base feeds and the limiter's divider into
-# chains of rppd pieces. At slow_cold the first plain Newton pass found a
-# singular matrix in those chains, and without a start on the bases gmin
-# stepping did too, so the core's operating point goes straight to gmin
-# stepping from these bases. Every core point needed gmin stepping anyway.
+# Every operating point of the extracted core needs gmin stepping. The
+# first plain Newton pass met a singular matrix in the rppd chains of the
+# base feeds at slow_cold, and from vbq alone gmin stepping failed there
+# too, so the core's decks start from the bases and skip that pass.
 BASES = ("xpair_bp", "xpair_bn", "xdac_br")
 BASE_START = 0.8
 CORE_OPTIONS = ".options noopiter"
@@ -124,8 +123,8 @@ def core_points(test):
 
 
 def limiter_probes(corner):
-    """Collector current probes of the limiter's transistors, one list a
-    side, from the core in the corner's netlist."""
+    """Collector current probes of the limiter's transistors, the tp side
+    first, from the core in the corner's netlist."""
     cells = netlist.subckts(corner.netlist.read_text())
     sides = {"tp": [], "tn": []}
     for path, model, nodes in netlist.devices(cells, "core"):

@@ -22,7 +22,13 @@ ERROR = re.compile(
     r"interrupted due to error|Timestep too small|no such command|"
     r"is not a valid .* line, ignored|^Undefined parameter|"
     r"Unable to open input file|^Too (few|many) parameters for subcircuit|"
-    r"measure .* failed|doAnalyses: .*|singular matrix", re.I | re.M)
+    r"measure .* failed|doAnalyses: .*", re.I | re.M)
+
+# A singular matrix voids the run too, unless a gmin or source stepping of
+# the same operating point completes after it. ngspice meets such matrices
+# on its way to the extracted core's operating points and recovers.
+SINGULAR  = re.compile(r"singular matrix", re.I)
+COMPLETED = re.compile(r"stepping completed", re.I)
 
 
 class SimError(Exception):
@@ -73,10 +79,23 @@ def run(folder, name, text):
     output = done.stdout + done.stderr
     log.write_text(output)
     found = [line.strip() for line in output.splitlines() if ERROR.search(line)]
+    found += unrecovered(done.stdout) + unrecovered(done.stderr)
     if done.returncode != 0 or found:
         reason = found[0] if found else f"exit code {done.returncode}"
         raise SimError(f"{deck}: {reason[:200]}")
     return folder, output
+
+
+def unrecovered(text):
+    """Singular-matrix lines of one output stream that no completed
+    stepping follows."""
+    pending = []
+    for line in text.splitlines():
+        if SINGULAR.search(line):
+            pending.append(line.strip())
+        elif COMPLETED.search(line):
+            pending = []
+    return pending
 
 
 def run_all(folder, decks, pool=None):

@@ -7,7 +7,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from charac import blocks, fit, netlist, params
+from charac import blocks, fit, netlist, params, spice
 from charac.spice import SimError
 
 FREQ  = 1.6e9
@@ -158,3 +158,17 @@ def test_core_nodes_flat_and_nested():
     assert blocks.core_node(nested, "xpair_bp") == "xpart.xcore.xpair.bp"
     with pytest.raises(SimError):
         blocks.core_node(nested, "xbank_g0")
+
+
+# ---------------------------------------------------------------- logs
+def test_singular_matrix_only_when_unrecovered():
+    recovered = ("Warning: singular matrix:  check node a\n"
+                 "Note: Starting dynamic gmin stepping\n"
+                 "Warning: singular matrix:  check node b\n"
+                 "Warning: Dynamic gmin stepping failed\n"
+                 "Note: Starting source stepping\n"
+                 "Note: Source stepping completed\n")
+    assert spice.unrecovered(recovered) == []
+    left = recovered + "Note: Starting dynamic gmin stepping\n" \
+        "Warning: singular matrix:  check node c\n"
+    assert spice.unrecovered(left) == ["Warning: singular matrix:  check node c"]

@@ -35,3 +35,17 @@ Every core point needed gmin stepping at every corner, tt included.
 to 0.8 V as a start and skip the plain Newton pass (``.options
 noopiter``). Both give the same tank currents as before, to the printed
 digits, at slow_cold ccode 5 and 7.
+
+**Seen then.** At fast_hot the same decks met "singular matrix" inside
+gmin stepping at nearly every point, on the inner nodes of the two
+npn13G2 dummies that the extraction keeps with every terminal on vss and
+of the limiter, which carries no current in normal mode. Every stepping
+completed and the points were sound. Skipping the plain Newton pass made
+no difference, a 1 Tohm shunt on every node did not help, source stepping
+alone failed, and ending gmin stepping at 10 pS only moved the warnings
+to other points.
+
+**Fix.** charac/spice.py voided a run on any singular-matrix line, where
+signoff voids none. A singular matrix now voids a run only when no gmin
+or source stepping completes after it, so an operating point that ngspice
+could not reach still stops the bench.
