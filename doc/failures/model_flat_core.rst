@@ -49,3 +49,8 @@ to other points.
 signoff voids none. A singular matrix now voids a run only when no gmin
 or source stepping completes after it, so an operating point that ngspice
 could not reach still stops the bench.
+
+**Check.** On the core's schematic at tt (``--schematic``), the whole-core
+characterisation and the earlier bank and pair blocks give a model_match
+figure of 0.059 and 0.061 dB, an IIP3 of -15.99 and -15.94 dBm, and model
+test frequencies within 0.07 % of each other at every ccode.
