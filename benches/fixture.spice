@@ -39,7 +39,8 @@ Cfdiv  fdiv  0     50f
 * ---------------------------------------------------------------- start-up
 * Without the nodesets the operating point falls back to a transient one.
 * Plain Newton never converges on the extracted core, so it gives up after
-* 100 iterations and gmin stepping finds the point, at half the cost of 500.
+* 100 iterations, and gmin stepping in factors of three rather than ten finds
+* the same point in about half the iterations.
 .nodeset v(xdut.tp)=1.2 v(xdut.tn)=1.2 v(xdut.vref_in)=0.8 v(xdut.vref_out)=0.8
 .nodeset v(xdut.xcore.vbq)=0.8 v(outp)=1.07 v(outn)=1.07
 .options itl1=100 gminfactor=3

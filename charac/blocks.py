@@ -32,8 +32,8 @@ STAGE_OPTIONS = ".options reltol=1e-5\n"
 LIMIT_BASE = re.compile(r"xpair_l[pn]")
 
 BLOCKS = {
-    "core":   {"bias", "cparasitic", "core"},
-    "input":  {"bias", "lna_in"},
+    "core":   {"bias", "cparasitic", "core", "lshift"},
+    "input":  {"bias", "lna_in", "lshift"},
     "output": {"bias", "lna_out", "cml2cmos", "div16"},
 }
 NODESETS = {

@@ -24,3 +24,8 @@ digits. The gain bench then gives 14.248 dB at tt as with 500, and at
 slow_cold, fast_hot and slow_hot the design review's figures on the same
 extraction to their two decimals (``signoff sim signoff/tflna.toml gain``
 at each corner, commit 774e774 with the change). The fixture now sets 100.
+Dynamic gmin stepping in factors of three (``gminfactor=3``) took 258
+iterations at tt where ten took 421, to the same tank voltage. The mm bench
+at slow_hot then gave the same rejection for each of the 30 samples, in 152
+instead of 268 CPU-seconds (``signoff sim signoff/tflna.toml mm --corner
+slow_hot`` at commit 4c12990 and the commit before it, on a shared machine).
