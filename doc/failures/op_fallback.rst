@@ -28,4 +28,5 @@ Dynamic gmin stepping in factors of three (``gminfactor=3``) took 258
 iterations at tt where ten took 421, to the same tank voltage. The mm bench
 at slow_hot then gave the same rejection for each of the 30 samples, in 152
 instead of 268 CPU-seconds (``signoff sim signoff/tflna.toml mm --corner
-slow_hot`` at commit 4c12990 and the commit before it, on a shared machine).
+slow_hot`` on the tree of commit 4c12990 with and without the option, on a
+machine shared with other jobs).
