@@ -48,7 +48,7 @@ XU3_7   tp tn g3 gb3 vss capbank_unit
 
 * ---------------------------------------------------------------- pad capacitor
 * Differential, trimmed so that ccode 0 lands above 1.95 GHz at slow_cold.
-XCpad  tp   tn   cap_cmim w=27.3u l=27.3u
+XCpad  tp   tn   cap_cmim w=25.8u l=25.8u
 .ends capbank
 
 * ---------------------------------------------------------------- unit cell

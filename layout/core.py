@@ -447,6 +447,7 @@ class Bank:
         c.vias(4, px - 0.6, -5.0, px + pad_side + 0.6, -1.1)
         c.vias(5, first, -13.5, px + pad_side + 0.6, -1.1)
         c.pin("tn", TM2, (first + px) / 2 - 1.0, -13.5, (first + px) / 2 + 1.0, -11.5)
+        self.edge = px + pad_side + 0.6
 
         # tp: TopMetal2 over the Ca row and the pad capacitor
         top = 24.65 + side + 8.0
@@ -471,6 +472,7 @@ class Pair:
     UPPER = {"tp": 5.4, "tn": 7.0, "vbq": 8.6}
     LOWER = {"vss": -4.3, "br": -5.8, "bp": -7.3, "ln": -8.8, "lp": -10.3, "bn": -11.8}
     RESISTOR_TOP = -13.4
+    FEEDS = ("ftp", "ftn", "frt")
     WIDE = {"vbq": 2.0}
 
     def __init__(self, netlist):
@@ -558,12 +560,14 @@ class Pair:
         c.place(cell, x, y)
         mid = x + side / 2
 
-        # top plate: TopMetal1 down to a TopVia1 island, then M4 to the track
-        c.rect(TM1, mid - 1.3, 8.0, mid + 1.3, y + 0.5)
-        c.rect(M5, mid - 1.0, 8.3, mid + 1.0, 9.6)
-        c.vias(4, mid - 1.3, 8.0, mid + 1.3, 9.6)
-        c.rect(M4, mid - 0.5, 8.3, mid + 0.5, 9.6)
-        c.vias(3, mid - 0.5, 8.3, mid + 0.5, 9.6)
+        # top plate: TopMetal1 down to a TopVia1 island, then M4 to the track.
+        # The limiter's 200 fF passes enough current for the via count to
+        # show in the tank loss, so the island holds eight TopVia1.
+        c.rect(TM1, mid - 1.9, 7.3, mid + 1.9, y + 0.5)
+        c.rect(M5, mid - 1.6, 7.4, mid + 1.6, 9.6)
+        c.vias(4, mid - 1.9, 7.3, mid + 1.9, 9.6)
+        c.rect(M4, mid - 1.0, 7.4, mid + 1.0, 9.6)
+        c.vias(3, mid - 1.0, 7.4, mid + 1.0, 9.6)
 
         if bottom == "vss":
             # dummy: plates joined, down to the vss track
@@ -571,10 +575,10 @@ class Pair:
             self.drop(c, mid - 0.5, mid + 0.5, "vss", 9.6)
             return
         level = self.UPPER[top]
-        self.use(top, mid - 0.5, mid + 0.5)
-        c.rect(M4, mid - 0.5, level - 0.3, mid + 0.5, 8.3)
-        c.vias(2, mid - 0.5, level - 0.3, mid + 0.5, level + 0.3)
-        c.rect(M3, mid - 0.5, level - 0.3, mid + 0.5, level + 0.3)
+        self.use(top, mid - 1.0, mid + 1.0)
+        c.rect(M4, mid - 1.0, level - 0.4, mid + 1.0, 7.4)
+        c.vias(2, mid - 1.0, level - 0.4, mid + 1.0, level + 0.4)
+        c.rect(M3, mid - 1.0, level - 0.4, mid + 1.0, level + 0.4)
 
         # bottom plate from its lower left corner
         c.rect(M5, x - 1.4, y - 0.6, x, y + 0.6)
@@ -602,7 +606,14 @@ class Pair:
         for k in range(len(xs) - 1):
             y = low if k % 2 == 0 else top
             c.rect(M1, min(xs[k], xs[k + 1]) + 0.02, y, max(xs[k], xs[k + 1]) + 0.48, y + 0.3)
-        self.lowered(c, xs[-1], low, self.bottoms[bottom_net])
+        if bottom_net in self.FEEDS:
+            # straight down to its switch's drain, with no track
+            x = xs[-1]
+            c.rect(VIAS[0][0], x + 0.155, low + 0.055, x + 0.345, low + 0.245)
+            c.rect(M2, x + 0.1, self.bottoms["testb"] - 7.1, x + 0.4, low + 0.3)
+            self.feed_ends[bottom_net] = x + 0.1
+        else:
+            self.lowered(c, xs[-1], low, self.bottoms[bottom_net])
 
     def riser(self, c, x, head, level):
         c.rect(VIAS[0][0], x + 0.155, head + 0.055, x + 0.345, head + 0.245)
@@ -652,8 +663,8 @@ class Pair:
                         ("XRr", "br", "vbqs"), ("XRrt", "br", "frt")]}
         lowest = min(self.RESISTOR_TOP - 0.86 - self.segments[name][1]
                      for side in chains.values() for name, _, _ in side)
-        nets = ["vbq", "vbqs", "vbl", "ftp", "ftn", "frt", "testb"]
-        self.bottoms, self.bottom_width, y = {}, {}, lowest - 1.8
+        nets = ["vbq", "vbqs", "vbl", "testb"]
+        self.bottoms, self.bottom_width, self.feed_ends, y = {}, {}, {}, lowest - 1.8
         for net in nets:
             width = self.WIDE.get(net, 0.4)
             self.bottom_width[net] = width
@@ -684,10 +695,10 @@ class Pair:
             half = self.bottom_width[net] / 2
             c.rect(M3, left - 8.0, y - half, end, y + half)
 
-        # test-mode switches
-        for name, x, drain in (("XMtp", left - 6.0, "ftp"), ("XMtn", right + 2.0, "ftn"),
-                               ("XMrt", right + 8.0, "frt")):
-            self.switch(c, self.switch_cells[name], microns(self.devices[name][2]["w"]), x, drain)
+        # test-mode switches, each under the end of its own feed
+        for name, drain in (("XMtp", "ftp"), ("XMtn", "ftn"), ("XMrt", "frt")):
+            x = self.feed_ends[drain] - 1.8
+            self.switch(c, self.switch_cells[name], microns(self.devices[name][2]["w"]), x)
         rail = self.bottoms["testb"] - 9.8
         c.rect(M1, left - 8.0, rail, right + 13.0, rail + 0.5)
         c.pin("vdd", M1, left - 8.0, rail, left - 7.0, rail + 0.5)
@@ -717,8 +728,8 @@ class Pair:
             y, half = self.bottoms[net], self.bottom_width[net] / 2
             c.pin(net, M3, left - 8.0, y - half, left - 6.5, y + half)
 
-    def switch(self, c, cell, w, x, drain):
-        """PMOS: source to vbqs, gate to testb, drain to the test feed, body to vdd."""
+    def switch(self, c, cell, w, x):
+        """PMOS: source to vbqs, gate to testb, drain up to its feed, body to vdd."""
         y = self.bottoms["testb"] - 5.8
         c.place(cell, x, y)
         c.rect(NWELL, x - 1.6, y - 1.0, x + 4.6, y + w + 0.8)
@@ -736,15 +747,16 @@ class Pair:
         c.rect(VIAS[1][0], x + 0.31, testb - 0.095, x + 0.5, testb + 0.095)
         c.rect(M3, x + 0.2, testb - 0.2, x + 0.6, testb + 0.2)
 
-        # source left to vbq, drain right to its feed
-        for strip, jog, reach, net in ((0.07, y - 0.9, x - 1.3, "vbqs"), (0.58, y - 1.3, x + 1.8, drain)):
+        # source left and up to vbqs, drain right to the feed's own riser
+        for strip, jog, reach in ((0.07, y - 0.9, x - 1.3), (0.58, y - 1.3, x + 1.8)):
             c.rect(M1, x + strip, jog, x + strip + 0.16, y + 0.3)
             c.rect(M1, min(x + strip, reach), jog, max(x + strip + 0.16, reach + 0.3), jog + 0.3)
             c.rect(VIAS[0][0], reach + 0.055, jog + 0.055, reach + 0.245, jog + 0.245)
-            level = self.bottoms[net]
-            c.rect(M2, reach, jog, reach + 0.3, level + 0.2)
-            c.rect(VIAS[1][0], reach + 0.055, level - 0.095, reach + 0.245, level + 0.095)
-            c.rect(M3, reach, level - 0.2, reach + 0.3, level + 0.2)
+        level = self.bottoms["vbqs"]
+        reach = x - 1.3
+        c.rect(M2, reach, y - 0.9, reach + 0.3, level + 0.2)
+        c.rect(VIAS[1][0], reach + 0.055, level - 0.095, reach + 0.245, level + 0.095)
+        c.rect(M3, reach, level - 0.2, reach + 0.3, level + 0.2)
 
 
 # ---------------------------------------------------------------- rows and channels
@@ -1156,7 +1168,8 @@ class Dac:
 class Core:
     """capbank at the origin, qpair at its right, qdac below, joined through a channel."""
 
-    PAIR = (312.0, 10.0)
+    # pair's corner beyond the bank's right edge
+    PAIR = (11.2, 10.0)
     CHANNEL = ["c0", "c1", "c2", "c3", "vbq", "vbl", "testb", "vdd", "vss"]
     CHANNEL_TOP = -17.0
     WIDTH = {"vdd": 4.0, "vss": 4.0, "vbq": 3.0}
@@ -1166,7 +1179,7 @@ class Core:
 
     def draw(self, c, blocks, canvases):
         bank, pair, dac = (canvases[name] for name in ("capbank", "qpair", "qdac"))
-        px, py = self.PAIR
+        px, py = self.bank_edge + self.PAIR[0], self.PAIR[1]
         dac_box = blocks["qdac"].bounding_box()
         track, half, y = {}, {}, self.CHANNEL_TOP
         for net in self.CHANNEL:
@@ -1213,13 +1226,13 @@ class Core:
         ty = (tp[2] + tp[4]) / 2
         c.rect(M3, px - 8.2, tp[2], tp[3], tp[4])
         c.stack(2, 6, px - 8.2, ty - 1.2, px - 5.8, ty + 1.2)
-        c.rect(TM2, 298.0, ty - 2.4, px - 5.8, ty + 2.4)
+        c.rect(TM2, self.bank_edge - 3.0, ty - 2.4, px - 5.8, ty + 2.4)
         ny = (tn[2] + tn[4]) / 2
         c.rect(M3, px - 3.6, tn[2], tn[3], tn[4])
         c.rect(M3, px - 3.6, tn[2], px - 1.2, ny + 3.6)
         c.stack(2, 5, px - 3.6, ny + 1.2, px - 1.2, ny + 3.6)
         c.rect(TM1, px - 3.6, -13.5, px - 1.2, ny + 3.6)
-        c.rect(TM1, 300.0, -13.5, px - 1.2, -9.0)
+        c.rect(TM1, self.bank_edge - 0.8, -13.5, px - 1.2, -9.0)
 
         for net in ("vss",):
             _, x0, y0, x1, y1 = pins(pair, net, (px, py))[0]
@@ -1296,6 +1309,7 @@ def build():
     core = Core(netlist)
     core.dac_columns = blocks["qdac"].router.spans
     core.dac_spine = blocks["qdac"].router.spine
+    core.bank_edge = blocks["capbank"].edge
     core.draw(Canvas(cells["core"], devices), cells, canvases)
 
     # qpair and qdac share the reference row, so only these two stand alone
