@@ -29,7 +29,7 @@ Rq2    0     q2    1k
 Rq3    vdd   q3    1k
 Rtest  0     test  1k
 
-Xdut   inp inn outp outn c0 c1 c2 c3 q0 q1 q2 q3 test iref fdiv vdd vddd 0 tflna core_wire=0
+Xdut   inp inn outp outn c0 c1 c2 c3 q0 q1 q2 q3 test iref fdiv vdd vddd 0 tflna
 Cfdiv  fdiv  0     50f
 
 * ---------------------------------------------------------------- ports

@@ -48,14 +48,14 @@ XU3_7   tp tn g3 gb3 vss capbank_unit
 
 * ---------------------------------------------------------------- pad capacitor
 * Differential, trimmed so that ccode 0 lands above 1.95 GHz at slow_cold.
-XCpad  tp   tn   cap_cmim w=25.8u l=25.8u
+XCpad  tp   tn   cap_cmim w=25.2u l=25.2u
 .ends capbank
 
 * ---------------------------------------------------------------- unit cell
 .subckt capbank_unit tp tn g gb vss
 XCa    tp   a    cap_cmim w=14.2u l=14.2u  ; 0.30 pF, one LSB of 0.28 pF a side after the off state
 XCb    b    tn   cap_cmim w=14.2u l=14.2u
-XMs    a     g     b     vss  sg13_lv_nmos w=24u l=0.13u ng=8 ad=6.96p as=6.96p pd=52.6u ps=52.6u   ; Q near 35 at 1.95 GHz for the cell
+XMs    a     g     b     vss  sg13_lv_nmos w=30u l=0.13u ng=10 ad=8.7p as=8.7p pd=64.6u ps=64.6u   ; drawn bank keeps a Q over 18.5 at slow_hot
 XRa    a    gb   vss rhigh w=0.5u l=34u    ; 100 kohm, far above the MIM's reactance
 XRb    b    gb   vss rhigh w=0.5u l=34u
 .ends capbank_unit

@@ -454,7 +454,9 @@ class Bank:
         c.rect(TM2, first, 24.65, last, top)
         c.rect(TM2, last - 1.0, 24.65, px + pad_side, top)
         c.rect(TM2, px, 1.17, px + pad_side, top)
-        c.vias(5, px + 0.17, 1.17, px + pad_side - 0.17, 1.0 + pad_side - 0.17)
+        # TopVia2 kept 0.9 um inside the plate, which the kit's top-plate
+        # TopMetal1 encloses by 0.5 um whatever the array's fit
+        c.vias(5, px + 0.9, 1.9, px + pad_side - 0.9, 1.0 + pad_side - 0.9)
         c.pin("tp", TM2, (first + last) / 2 - 1.0, top - 2.0, (first + last) / 2 + 1.0, top)
 
 
@@ -472,7 +474,7 @@ class Pair:
     UPPER = {"tp": 5.4, "tn": 7.0, "vbq": 8.6}
     LOWER = {"vss": -4.3, "br": -5.8, "bp": -7.3, "ln": -8.8, "lp": -10.3, "bn": -11.8}
     RESISTOR_TOP = -13.4
-    FEEDS = ("ftp", "ftn", "frt")
+    FEEDS, SPARE = ("ftp", "ftn", "frt"), 2
     WIDE = {"vbq": 2.0}
 
     def __init__(self, netlist):
@@ -607,11 +609,8 @@ class Pair:
             y = low if k % 2 == 0 else top
             c.rect(M1, min(xs[k], xs[k + 1]) + 0.02, y, max(xs[k], xs[k + 1]) + 0.48, y + 0.3)
         if bottom_net in self.FEEDS:
-            # straight down to its switch's drain, with no track
-            x = xs[-1]
-            c.rect(VIAS[0][0], x + 0.155, low + 0.055, x + 0.345, low + 0.245)
-            c.rect(M2, x + 0.1, self.bottoms["testb"] - 7.1, x + 0.4, low + 0.3)
-            self.feed_ends[bottom_net] = x + 0.1
+            # its switch hangs just below, joined by a short riser
+            self.feed_ends[bottom_net] = (xs[-1], low)
         else:
             self.lowered(c, xs[-1], low, self.bottoms[bottom_net])
 
@@ -679,6 +678,9 @@ class Pair:
             k = 0
             for name, top_net, bottom_net in chains[side]:
                 count, length = self.segments[name]
+                # two spare slots around a test feed hold its switch's well
+                spare = self.SPARE if bottom_net in self.FEEDS else 0
+                k += spare
                 while True:
                     xs = [centre + sign * (0.8 + (k + j) * pitch) - (0.5 if sign < 0 else 0.0)
                           for j in range(count)]
@@ -686,7 +688,7 @@ class Pair:
                         break
                     k += 1
                 self.chain(c, self.segment_cells[name], xs, length, top_net, bottom_net)
-                k += count
+                k += count + spare
             slots[side] = k
         left = centre - 0.8 - slots["p"] * pitch - 1.0
         right = centre + 0.8 + slots["n"] * pitch + 1.0
@@ -695,11 +697,12 @@ class Pair:
             half = self.bottom_width[net] / 2
             c.rect(M3, left - 8.0, y - half, end, y + half)
 
-        # test-mode switches, each under the end of its own feed
-        for name, drain in (("XMtp", "ftp"), ("XMtn", "ftn"), ("XMrt", "frt")):
-            x = self.feed_ends[drain] - 1.8
-            self.switch(c, self.switch_cells[name], microns(self.devices[name][2]["w"]), x)
+        # test-mode switches, each just under the end of its own feed
         rail = self.bottoms["testb"] - 9.8
+        for name, drain in (("XMtp", "ftp"), ("XMtn", "ftn"), ("XMrt", "frt")):
+            end, head = self.feed_ends[drain]
+            w = microns(self.devices[name][2]["w"])
+            self.switch(c, self.switch_cells[name], w, end - 1.7, head - 3.0 - w, head, rail)
         c.rect(M1, left - 8.0, rail, right + 13.0, rail + 0.5)
         c.pin("vdd", M1, left - 8.0, rail, left - 7.0, rail + 0.5)
 
@@ -728,35 +731,40 @@ class Pair:
             y, half = self.bottoms[net], self.bottom_width[net] / 2
             c.pin(net, M3, left - 8.0, y - half, left - 6.5, y + half)
 
-    def switch(self, c, cell, w, x):
-        """PMOS: source to vbqs, gate to testb, drain up to its feed, body to vdd."""
-        y = self.bottoms["testb"] - 5.8
+    def switch(self, c, cell, w, x, y, head, rail):
+        """PMOS at (x, y): drain up to its feed's head, source down to vbqs,
+        gate down to testb, body down to the vdd rail."""
         c.place(cell, x, y)
         c.rect(NWELL, x - 1.6, y - 1.0, x + 4.6, y + w + 0.8)
         c.place(self.ntap_cell, x + 3.0, y + w / 2 - 0.5)
-        c.rect(M1, x + 3.3, y - 4.0, x + 3.7, y + w / 2)
+        c.rect(M1, x + 3.3, rail, x + 3.7, y + w / 2)
 
-        # gate up to testb
+        # gate down to testb, between the source and drain strips
         testb = self.bottoms["testb"]
         c.rect(GATPOLY, x + 0.34, y + w, x + 0.47, y + w + 0.6)
         c.rect(GATPOLY, x + 0.255, y + w + 0.45, x + 0.555, y + w + 0.75)
         c.rect(CONT, x + 0.325, y + w + 0.52, x + 0.485, y + w + 0.68)
         c.rect(M1, x + 0.255, y + w + 0.45, x + 0.555, y + w + 0.75)
         c.rect(VIAS[0][0], x + 0.31, y + w + 0.505, x + 0.5, y + w + 0.695)
-        c.rect(M2, x + 0.255, y + w + 0.45, x + 0.555, testb + 0.2)
+        c.rect(M2, x + 0.255, testb - 0.2, x + 0.555, y + w + 0.75)
         c.rect(VIAS[1][0], x + 0.31, testb - 0.095, x + 0.5, testb + 0.095)
         c.rect(M3, x + 0.2, testb - 0.2, x + 0.6, testb + 0.2)
 
-        # source left and up to vbqs, drain right to the feed's own riser
-        for strip, jog, reach in ((0.07, y - 0.9, x - 1.3), (0.58, y - 1.3, x + 1.8)):
-            c.rect(M1, x + strip, jog, x + strip + 0.16, y + 0.3)
-            c.rect(M1, min(x + strip, reach), jog, max(x + strip + 0.16, reach + 0.3), jog + 0.3)
-            c.rect(VIAS[0][0], reach + 0.055, jog + 0.055, reach + 0.245, jog + 0.245)
+        # source left and down to vbqs
+        c.rect(M1, x + 0.07, y - 0.9, x + 0.23, y + 0.3)
+        c.rect(M1, x - 1.3, y - 0.9, x + 0.23, y - 0.6)
+        c.rect(VIAS[0][0], x - 1.245, y - 0.845, x - 1.055, y - 0.655)
         level = self.bottoms["vbqs"]
-        reach = x - 1.3
-        c.rect(M2, reach, y - 0.9, reach + 0.3, level + 0.2)
-        c.rect(VIAS[1][0], reach + 0.055, level - 0.095, reach + 0.245, level + 0.095)
-        c.rect(M3, reach, level - 0.2, reach + 0.3, level + 0.2)
+        c.rect(M2, x - 1.3, level - 0.2, x - 1.0, y - 0.6)
+        c.rect(VIAS[1][0], x - 1.245, level - 0.095, x - 1.055, level + 0.095)
+        c.rect(M3, x - 1.3, level - 0.2, x - 1.0, level + 0.2)
+
+        # drain right, then up beside the switch to the feed's lower head
+        c.rect(M1, x + 0.58, y - 1.3, x + 0.74, y + 0.3)
+        c.rect(M1, x + 0.58, y - 1.3, x + 2.1, y - 1.0)
+        c.rect(VIAS[0][0], x + 1.855, y - 1.245, x + 2.045, y - 1.055)
+        c.rect(M2, x + 1.8, y - 1.3, x + 2.1, head + 0.3)
+        c.rect(VIAS[0][0], x + 1.855, head + 0.055, x + 2.045, head + 0.245)
 
 
 # ---------------------------------------------------------------- rows and channels
