@@ -570,6 +570,7 @@ class Pair:
         c.vias(4, mid - 1.9, 7.3, mid + 1.9, 9.6)
         c.rect(M4, mid - 1.0, 7.4, mid + 1.0, 9.6)
         c.vias(3, mid - 1.0, 7.4, mid + 1.0, 9.6)
+        self.risers.append((mid - 1.0, mid + 1.0, 7.4, 9.6, "vss" if bottom == "vss" else top))
 
         if bottom == "vss":
             # dummy: plates joined, down to the vss track
@@ -579,6 +580,7 @@ class Pair:
         level = self.UPPER[top]
         self.use(top, mid - 1.0, mid + 1.0)
         c.rect(M4, mid - 1.0, level - 0.4, mid + 1.0, 7.4)
+        self.risers.append((mid - 1.0, mid + 1.0, level - 0.4, 7.4, top))
         c.vias(2, mid - 1.0, level - 0.4, mid + 1.0, level + 0.4)
         c.rect(M3, mid - 1.0, level - 0.4, mid + 1.0, level + 0.4)
 
@@ -588,11 +590,39 @@ class Pair:
         c.vias(3, x - 1.4, y - 0.6, x - 0.6, y + 0.6)
         self.drop(c, x - 1.4, x - 0.9, bottom, y)
 
+    def strap(self, c, net):
+        """Metal4 over a tank track, from the port end to its farthest
+        capacitor, broken wherever another net's Metal4 crosses it. The
+        capacitors' current runs along the track, and Metal3 alone gave the
+        limiter's 200 fF about 8 ohm."""
+        y = self.UPPER[net]
+        low, high = y - 0.4, y + 0.4
+        crossing = [(x0, x1, other) for x0, x1, y0, y1, other in self.risers
+                    if y0 < high + 0.5 and y1 > low - 0.5]
+        end = max(x1 for x0, x1, other in crossing if other == net)
+        blocks = sorted((x0 - 0.5, x1 + 0.5) for x0, x1, other in crossing if other != net)
+        own = sorted((x0 - 0.3, x1 + 0.3) for x0, x1, other in crossing if other == net)
+        start = -0.2
+        for x0, x1 in blocks + [(end, end)]:
+            stop = min(x0, end)
+            if stop - start >= 1.5:
+                c.rect(M4, start, low, stop, high)
+                # vias only clear of the drops' own arrays
+                via = start
+                for y0, y1 in [o for o in own if start < o[1] and o[0] < stop] + [(stop, stop)]:
+                    if min(y0, stop) - via >= 1.0:
+                        c.vias(2, via, low, min(y0, stop), high)
+                    via = max(via, y1)
+            start = max(start, x1)
+            if start >= end:
+                break
+
     def drop(self, c, x0, x1, net, top):
         """M4 from a height down to a lower track, with its via to M3."""
         level = self.LOWER[net]
         self.use(net, x0, x1)
         c.rect(M4, x0, level - 0.2, x1, top)
+        self.risers.append((x0, x1, level - 0.2, top, net))
         c.rect(M3, x0, level - 0.2, x1, level + 0.2)
         c.vias(2, x0, level - 0.2, x1, level + 0.2)
 
@@ -635,7 +665,7 @@ class Pair:
         row = len(self.ROW) * self.PITCH
         centre = row / 2
         self.spans = {"tp": (0.0, 2.0), "tn": (0.0, 2.0), "vss": (0.0, 2.0)}
-        self.verticals = []
+        self.verticals, self.risers = [], []
 
         # transistors
         for index, kind in enumerate(self.ROW):
@@ -651,6 +681,8 @@ class Pair:
             self.capacitor(c, self.caps[name], centre + offset * step - small / 2, small, top, bottom)
         self.capacitor(c, self.caps["XClp"], centre - 2 * step - large - 2.0, large, "tp", "lp")
         self.capacitor(c, self.caps["XCln"], centre + 2 * step + 2.0, large, "tn", "ln")
+        for net in ("tp", "tn"):
+            self.strap(c, net)
 
         # feed resistors in series segments, the pair's mirrored about the centre,
         # the reference's beyond the n side. Every base feed starts from vbqs,
@@ -702,7 +734,7 @@ class Pair:
         for name, drain in (("XMtp", "ftp"), ("XMtn", "ftn"), ("XMrt", "frt")):
             end, head = self.feed_ends[drain]
             w = microns(self.devices[name][2]["w"])
-            self.switch(c, self.switch_cells[name], w, end - 1.7, head - 3.0 - w, head, rail)
+            self.switch(c, self.switch_cells[name], w, end - 0.48, head - 3.0 - w, head, rail)
         c.rect(M1, left - 8.0, rail, right + 13.0, rail + 0.5)
         c.pin("vdd", M1, left - 8.0, rail, left - 7.0, rail + 0.5)
 
@@ -732,39 +764,36 @@ class Pair:
             c.pin(net, M3, left - 8.0, y - half, left - 6.5, y + half)
 
     def switch(self, c, cell, w, x, y, head, rail):
-        """PMOS at (x, y): drain up to its feed's head, source down to vbqs,
-        gate down to testb, body down to the vdd rail."""
+        """PMOS at (x, y): drain straight up into its feed's lower head, source
+        over the top and down to vbqs, gate down to testb, body down to the
+        vdd rail."""
         c.place(cell, x, y)
         c.rect(NWELL, x - 1.6, y - 1.0, x + 4.6, y + w + 0.8)
         c.place(self.ntap_cell, x + 3.0, y + w / 2 - 0.5)
         c.rect(M1, x + 3.3, rail, x + 3.7, y + w / 2)
 
-        # gate down to testb, between the source and drain strips
+        # gate contact below the channel, down to testb
         testb = self.bottoms["testb"]
-        c.rect(GATPOLY, x + 0.34, y + w, x + 0.47, y + w + 0.6)
-        c.rect(GATPOLY, x + 0.255, y + w + 0.45, x + 0.555, y + w + 0.75)
-        c.rect(CONT, x + 0.325, y + w + 0.52, x + 0.485, y + w + 0.68)
-        c.rect(M1, x + 0.255, y + w + 0.45, x + 0.555, y + w + 0.75)
-        c.rect(VIAS[0][0], x + 0.31, y + w + 0.505, x + 0.5, y + w + 0.695)
-        c.rect(M2, x + 0.255, testb - 0.2, x + 0.555, y + w + 0.75)
+        c.rect(GATPOLY, x + 0.34, y - 0.6, x + 0.47, y)
+        c.rect(GATPOLY, x + 0.255, y - 0.75, x + 0.555, y - 0.45)
+        c.rect(CONT, x + 0.325, y - 0.68, x + 0.485, y - 0.52)
+        c.rect(M1, x + 0.255, y - 0.75, x + 0.555, y - 0.45)
+        c.rect(VIAS[0][0], x + 0.31, y - 0.695, x + 0.5, y - 0.505)
+        c.rect(M2, x + 0.255, testb - 0.2, x + 0.555, y - 0.45)
         c.rect(VIAS[1][0], x + 0.31, testb - 0.095, x + 0.5, testb + 0.095)
         c.rect(M3, x + 0.2, testb - 0.2, x + 0.6, testb + 0.2)
 
-        # source left and down to vbqs
-        c.rect(M1, x + 0.07, y - 0.9, x + 0.23, y + 0.3)
-        c.rect(M1, x - 1.3, y - 0.9, x + 0.23, y - 0.6)
-        c.rect(VIAS[0][0], x - 1.245, y - 0.845, x - 1.055, y - 0.655)
+        # source over the top, left and down to vbqs
+        c.rect(M1, x + 0.07, y + w - 0.3, x + 0.23, y + w + 0.8)
+        c.rect(M1, x - 1.3, y + w + 0.5, x + 0.23, y + w + 0.8)
+        c.rect(VIAS[0][0], x - 1.245, y + w + 0.555, x - 1.055, y + w + 0.745)
         level = self.bottoms["vbqs"]
-        c.rect(M2, x - 1.3, level - 0.2, x - 1.0, y - 0.6)
+        c.rect(M2, x - 1.3, level - 0.2, x - 1.0, y + w + 0.8)
         c.rect(VIAS[1][0], x - 1.245, level - 0.095, x - 1.055, level + 0.095)
         c.rect(M3, x - 1.3, level - 0.2, x - 1.0, level + 0.2)
 
-        # drain right, then up beside the switch to the feed's lower head
-        c.rect(M1, x + 0.58, y - 1.3, x + 0.74, y + 0.3)
-        c.rect(M1, x + 0.58, y - 1.3, x + 2.1, y - 1.0)
-        c.rect(VIAS[0][0], x + 1.855, y - 1.245, x + 2.045, y - 1.055)
-        c.rect(M2, x + 1.8, y - 1.3, x + 2.1, head + 0.3)
-        c.rect(VIAS[0][0], x + 1.855, head + 0.055, x + 2.045, head + 0.245)
+        # drain strip straight up onto the feed's head, on Metal1 alone
+        c.rect(M1, x + 0.58, y + w - 0.3, x + 0.74, head + 0.3)
 
 
 # ---------------------------------------------------------------- rows and channels
