@@ -447,13 +447,16 @@ class Bank:
         c.vias(4, px - 0.6, -5.0, px + pad_side + 0.6, -1.1)
         c.vias(5, first, -13.5, px + pad_side + 0.6, -1.1)
         c.pin("tn", TM2, (first + px) / 2 - 1.0, -13.5, (first + px) / 2 + 1.0, -11.5)
+        self.edge = px + pad_side + 0.6
 
         # tp: TopMetal2 over the Ca row and the pad capacitor
         top = 24.65 + side + 8.0
         c.rect(TM2, first, 24.65, last, top)
         c.rect(TM2, last - 1.0, 24.65, px + pad_side, top)
         c.rect(TM2, px, 1.17, px + pad_side, top)
-        c.vias(5, px + 0.17, 1.17, px + pad_side - 0.17, 1.0 + pad_side - 0.17)
+        # TopVia2 kept 0.9 um inside the plate, which the kit's top-plate
+        # TopMetal1 encloses by 0.5 um whatever the array's fit
+        c.vias(5, px + 0.9, 1.9, px + pad_side - 0.9, 1.0 + pad_side - 0.9)
         c.pin("tp", TM2, (first + last) / 2 - 1.0, top - 2.0, (first + last) / 2 + 1.0, top)
 
 
@@ -471,6 +474,7 @@ class Pair:
     UPPER = {"tp": 5.4, "tn": 7.0, "vbq": 8.6}
     LOWER = {"vss": -4.3, "br": -5.8, "bp": -7.3, "ln": -8.8, "lp": -10.3, "bn": -11.8}
     RESISTOR_TOP = -13.4
+    FEEDS, SPARE = ("ftp", "ftn", "frt"), 2
     WIDE = {"vbq": 2.0}
 
     def __init__(self, netlist):
@@ -558,12 +562,15 @@ class Pair:
         c.place(cell, x, y)
         mid = x + side / 2
 
-        # top plate: TopMetal1 down to a TopVia1 island, then M4 to the track
-        c.rect(TM1, mid - 1.3, 8.0, mid + 1.3, y + 0.5)
-        c.rect(M5, mid - 1.0, 8.3, mid + 1.0, 9.6)
-        c.vias(4, mid - 1.3, 8.0, mid + 1.3, 9.6)
-        c.rect(M4, mid - 0.5, 8.3, mid + 0.5, 9.6)
-        c.vias(3, mid - 0.5, 8.3, mid + 0.5, 9.6)
+        # top plate: TopMetal1 down to a TopVia1 island, then M4 to the track.
+        # The limiter's 200 fF passes enough current for the via count to
+        # show in the tank loss, so the island holds eight TopVia1.
+        c.rect(TM1, mid - 1.9, 7.3, mid + 1.9, y + 0.5)
+        c.rect(M5, mid - 1.6, 7.4, mid + 1.6, 9.6)
+        c.vias(4, mid - 1.9, 7.3, mid + 1.9, 9.6)
+        c.rect(M4, mid - 1.0, 7.4, mid + 1.0, 9.6)
+        c.vias(3, mid - 1.0, 7.4, mid + 1.0, 9.6)
+        self.risers.append((mid - 1.0, mid + 1.0, 7.4, 9.6, "vss" if bottom == "vss" else top))
 
         if bottom == "vss":
             # dummy: plates joined, down to the vss track
@@ -571,10 +578,11 @@ class Pair:
             self.drop(c, mid - 0.5, mid + 0.5, "vss", 9.6)
             return
         level = self.UPPER[top]
-        self.use(top, mid - 0.5, mid + 0.5)
-        c.rect(M4, mid - 0.5, level - 0.3, mid + 0.5, 8.3)
-        c.vias(2, mid - 0.5, level - 0.3, mid + 0.5, level + 0.3)
-        c.rect(M3, mid - 0.5, level - 0.3, mid + 0.5, level + 0.3)
+        self.use(top, mid - 1.0, mid + 1.0)
+        c.rect(M4, mid - 1.0, level - 0.4, mid + 1.0, 7.4)
+        self.risers.append((mid - 1.0, mid + 1.0, level - 0.4, 7.4, top))
+        c.vias(2, mid - 1.0, level - 0.4, mid + 1.0, level + 0.4)
+        c.rect(M3, mid - 1.0, level - 0.4, mid + 1.0, level + 0.4)
 
         # bottom plate from its lower left corner
         c.rect(M5, x - 1.4, y - 0.6, x, y + 0.6)
@@ -582,11 +590,39 @@ class Pair:
         c.vias(3, x - 1.4, y - 0.6, x - 0.6, y + 0.6)
         self.drop(c, x - 1.4, x - 0.9, bottom, y)
 
+    def strap(self, c, net):
+        """Metal4 over a tank track, from the port end to its farthest
+        capacitor, broken wherever another net's Metal4 crosses it. The
+        capacitors' current runs along the track, and Metal3 alone gave the
+        limiter's 200 fF about 8 ohm."""
+        y = self.UPPER[net]
+        low, high = y - 0.4, y + 0.4
+        crossing = [(x0, x1, other) for x0, x1, y0, y1, other in self.risers
+                    if y0 < high + 0.5 and y1 > low - 0.5]
+        end = max(x1 for x0, x1, other in crossing if other == net)
+        blocks = sorted((x0 - 0.5, x1 + 0.5) for x0, x1, other in crossing if other != net)
+        own = sorted((x0 - 0.3, x1 + 0.3) for x0, x1, other in crossing if other == net)
+        start = -0.2
+        for x0, x1 in blocks + [(end, end)]:
+            stop = min(x0, end)
+            if stop - start >= 1.5:
+                c.rect(M4, start, low, stop, high)
+                # vias only clear of the drops' own arrays
+                via = start
+                for y0, y1 in [o for o in own if start < o[1] and o[0] < stop] + [(stop, stop)]:
+                    if min(y0, stop) - via >= 1.0:
+                        c.vias(2, via, low, min(y0, stop), high)
+                    via = max(via, y1)
+            start = max(start, x1)
+            if start >= end:
+                break
+
     def drop(self, c, x0, x1, net, top):
         """M4 from a height down to a lower track, with its via to M3."""
         level = self.LOWER[net]
         self.use(net, x0, x1)
         c.rect(M4, x0, level - 0.2, x1, top)
+        self.risers.append((x0, x1, level - 0.2, top, net))
         c.rect(M3, x0, level - 0.2, x1, level + 0.2)
         c.vias(2, x0, level - 0.2, x1, level + 0.2)
 
@@ -602,7 +638,11 @@ class Pair:
         for k in range(len(xs) - 1):
             y = low if k % 2 == 0 else top
             c.rect(M1, min(xs[k], xs[k + 1]) + 0.02, y, max(xs[k], xs[k + 1]) + 0.48, y + 0.3)
-        self.lowered(c, xs[-1], low, self.bottoms[bottom_net])
+        if bottom_net in self.FEEDS:
+            # its switch hangs just below, joined by a short riser
+            self.feed_ends[bottom_net] = (xs[-1], low)
+        else:
+            self.lowered(c, xs[-1], low, self.bottoms[bottom_net])
 
     def riser(self, c, x, head, level):
         c.rect(VIAS[0][0], x + 0.155, head + 0.055, x + 0.345, head + 0.245)
@@ -625,7 +665,7 @@ class Pair:
         row = len(self.ROW) * self.PITCH
         centre = row / 2
         self.spans = {"tp": (0.0, 2.0), "tn": (0.0, 2.0), "vss": (0.0, 2.0)}
-        self.verticals = []
+        self.verticals, self.risers = [], []
 
         # transistors
         for index, kind in enumerate(self.ROW):
@@ -641,6 +681,8 @@ class Pair:
             self.capacitor(c, self.caps[name], centre + offset * step - small / 2, small, top, bottom)
         self.capacitor(c, self.caps["XClp"], centre - 2 * step - large - 2.0, large, "tp", "lp")
         self.capacitor(c, self.caps["XCln"], centre + 2 * step + 2.0, large, "tn", "ln")
+        for net in ("tp", "tn"):
+            self.strap(c, net)
 
         # feed resistors in series segments, the pair's mirrored about the centre,
         # the reference's beyond the n side. Every base feed starts from vbqs,
@@ -652,8 +694,8 @@ class Pair:
                         ("XRr", "br", "vbqs"), ("XRrt", "br", "frt")]}
         lowest = min(self.RESISTOR_TOP - 0.86 - self.segments[name][1]
                      for side in chains.values() for name, _, _ in side)
-        nets = ["vbq", "vbqs", "vbl", "ftp", "ftn", "frt", "testb"]
-        self.bottoms, self.bottom_width, y = {}, {}, lowest - 1.8
+        nets = ["vbq", "vbqs", "vbl", "testb"]
+        self.bottoms, self.bottom_width, self.feed_ends, y = {}, {}, {}, lowest - 1.8
         for net in nets:
             width = self.WIDE.get(net, 0.4)
             self.bottom_width[net] = width
@@ -668,6 +710,9 @@ class Pair:
             k = 0
             for name, top_net, bottom_net in chains[side]:
                 count, length = self.segments[name]
+                # two spare slots around a test feed hold its switch's well
+                spare = self.SPARE if bottom_net in self.FEEDS else 0
+                k += spare
                 while True:
                     xs = [centre + sign * (0.8 + (k + j) * pitch) - (0.5 if sign < 0 else 0.0)
                           for j in range(count)]
@@ -675,7 +720,7 @@ class Pair:
                         break
                     k += 1
                 self.chain(c, self.segment_cells[name], xs, length, top_net, bottom_net)
-                k += count
+                k += count + spare
             slots[side] = k
         left = centre - 0.8 - slots["p"] * pitch - 1.0
         right = centre + 0.8 + slots["n"] * pitch + 1.0
@@ -684,11 +729,12 @@ class Pair:
             half = self.bottom_width[net] / 2
             c.rect(M3, left - 8.0, y - half, end, y + half)
 
-        # test-mode switches
-        for name, x, drain in (("XMtp", left - 6.0, "ftp"), ("XMtn", right + 2.0, "ftn"),
-                               ("XMrt", right + 8.0, "frt")):
-            self.switch(c, self.switch_cells[name], microns(self.devices[name][2]["w"]), x, drain)
+        # test-mode switches, each just under the end of its own feed
         rail = self.bottoms["testb"] - 9.8
+        for name, drain in (("XMtp", "ftp"), ("XMtn", "ftn"), ("XMrt", "frt")):
+            end, head = self.feed_ends[drain]
+            w = microns(self.devices[name][2]["w"])
+            self.switch(c, self.switch_cells[name], w, end - 0.48, head - 3.0 - w, head, rail)
         c.rect(M1, left - 8.0, rail, right + 13.0, rail + 0.5)
         c.pin("vdd", M1, left - 8.0, rail, left - 7.0, rail + 0.5)
 
@@ -717,34 +763,37 @@ class Pair:
             y, half = self.bottoms[net], self.bottom_width[net] / 2
             c.pin(net, M3, left - 8.0, y - half, left - 6.5, y + half)
 
-    def switch(self, c, cell, w, x, drain):
-        """PMOS: source to vbqs, gate to testb, drain to the test feed, body to vdd."""
-        y = self.bottoms["testb"] - 5.8
+    def switch(self, c, cell, w, x, y, head, rail):
+        """PMOS at (x, y): drain straight up into its feed's lower head, source
+        over the top and down to vbqs, gate down to testb, body down to the
+        vdd rail."""
         c.place(cell, x, y)
         c.rect(NWELL, x - 1.6, y - 1.0, x + 4.6, y + w + 0.8)
         c.place(self.ntap_cell, x + 3.0, y + w / 2 - 0.5)
-        c.rect(M1, x + 3.3, y - 4.0, x + 3.7, y + w / 2)
+        c.rect(M1, x + 3.3, rail, x + 3.7, y + w / 2)
 
-        # gate up to testb
+        # gate contact below the channel, down to testb
         testb = self.bottoms["testb"]
-        c.rect(GATPOLY, x + 0.34, y + w, x + 0.47, y + w + 0.6)
-        c.rect(GATPOLY, x + 0.255, y + w + 0.45, x + 0.555, y + w + 0.75)
-        c.rect(CONT, x + 0.325, y + w + 0.52, x + 0.485, y + w + 0.68)
-        c.rect(M1, x + 0.255, y + w + 0.45, x + 0.555, y + w + 0.75)
-        c.rect(VIAS[0][0], x + 0.31, y + w + 0.505, x + 0.5, y + w + 0.695)
-        c.rect(M2, x + 0.255, y + w + 0.45, x + 0.555, testb + 0.2)
+        c.rect(GATPOLY, x + 0.34, y - 0.6, x + 0.47, y)
+        c.rect(GATPOLY, x + 0.255, y - 0.75, x + 0.555, y - 0.45)
+        c.rect(CONT, x + 0.325, y - 0.68, x + 0.485, y - 0.52)
+        c.rect(M1, x + 0.255, y - 0.75, x + 0.555, y - 0.45)
+        c.rect(VIAS[0][0], x + 0.31, y - 0.695, x + 0.5, y - 0.505)
+        c.rect(M2, x + 0.255, testb - 0.2, x + 0.555, y - 0.45)
         c.rect(VIAS[1][0], x + 0.31, testb - 0.095, x + 0.5, testb + 0.095)
         c.rect(M3, x + 0.2, testb - 0.2, x + 0.6, testb + 0.2)
 
-        # source left to vbq, drain right to its feed
-        for strip, jog, reach, net in ((0.07, y - 0.9, x - 1.3, "vbqs"), (0.58, y - 1.3, x + 1.8, drain)):
-            c.rect(M1, x + strip, jog, x + strip + 0.16, y + 0.3)
-            c.rect(M1, min(x + strip, reach), jog, max(x + strip + 0.16, reach + 0.3), jog + 0.3)
-            c.rect(VIAS[0][0], reach + 0.055, jog + 0.055, reach + 0.245, jog + 0.245)
-            level = self.bottoms[net]
-            c.rect(M2, reach, jog, reach + 0.3, level + 0.2)
-            c.rect(VIAS[1][0], reach + 0.055, level - 0.095, reach + 0.245, level + 0.095)
-            c.rect(M3, reach, level - 0.2, reach + 0.3, level + 0.2)
+        # source over the top, left and down to vbqs
+        c.rect(M1, x + 0.07, y + w - 0.3, x + 0.23, y + w + 0.8)
+        c.rect(M1, x - 1.3, y + w + 0.5, x + 0.23, y + w + 0.8)
+        c.rect(VIAS[0][0], x - 1.245, y + w + 0.555, x - 1.055, y + w + 0.745)
+        level = self.bottoms["vbqs"]
+        c.rect(M2, x - 1.3, level - 0.2, x - 1.0, y + w + 0.8)
+        c.rect(VIAS[1][0], x - 1.245, level - 0.095, x - 1.055, level + 0.095)
+        c.rect(M3, x - 1.3, level - 0.2, x - 1.0, level + 0.2)
+
+        # drain strip straight up onto the feed's head, on Metal1 alone
+        c.rect(M1, x + 0.58, y + w - 0.3, x + 0.74, head + 0.3)
 
 
 # ---------------------------------------------------------------- rows and channels
@@ -1156,7 +1205,8 @@ class Dac:
 class Core:
     """capbank at the origin, qpair at its right, qdac below, joined through a channel."""
 
-    PAIR = (312.0, 10.0)
+    # pair's corner beyond the bank's right edge
+    PAIR = (11.2, 10.0)
     CHANNEL = ["c0", "c1", "c2", "c3", "vbq", "vbl", "testb", "vdd", "vss"]
     CHANNEL_TOP = -17.0
     WIDTH = {"vdd": 4.0, "vss": 4.0, "vbq": 3.0}
@@ -1166,7 +1216,7 @@ class Core:
 
     def draw(self, c, blocks, canvases):
         bank, pair, dac = (canvases[name] for name in ("capbank", "qpair", "qdac"))
-        px, py = self.PAIR
+        px, py = self.bank_edge + self.PAIR[0], self.PAIR[1]
         dac_box = blocks["qdac"].bounding_box()
         track, half, y = {}, {}, self.CHANNEL_TOP
         for net in self.CHANNEL:
@@ -1213,13 +1263,13 @@ class Core:
         ty = (tp[2] + tp[4]) / 2
         c.rect(M3, px - 8.2, tp[2], tp[3], tp[4])
         c.stack(2, 6, px - 8.2, ty - 1.2, px - 5.8, ty + 1.2)
-        c.rect(TM2, 298.0, ty - 2.4, px - 5.8, ty + 2.4)
+        c.rect(TM2, self.bank_edge - 3.0, ty - 2.4, px - 5.8, ty + 2.4)
         ny = (tn[2] + tn[4]) / 2
         c.rect(M3, px - 3.6, tn[2], tn[3], tn[4])
         c.rect(M3, px - 3.6, tn[2], px - 1.2, ny + 3.6)
         c.stack(2, 5, px - 3.6, ny + 1.2, px - 1.2, ny + 3.6)
         c.rect(TM1, px - 3.6, -13.5, px - 1.2, ny + 3.6)
-        c.rect(TM1, 300.0, -13.5, px - 1.2, -9.0)
+        c.rect(TM1, self.bank_edge - 0.8, -13.5, px - 1.2, -9.0)
 
         for net in ("vss",):
             _, x0, y0, x1, y1 = pins(pair, net, (px, py))[0]
@@ -1296,6 +1346,7 @@ def build():
     core = Core(netlist)
     core.dac_columns = blocks["qdac"].router.spans
     core.dac_spine = blocks["qdac"].router.spine
+    core.bank_edge = blocks["capbank"].edge
     core.draw(Canvas(cells["core"], devices), cells, canvases)
 
     # qpair and qdac share the reference row, so only these two stand alone
