@@ -806,7 +806,8 @@ class Rows:
     whole current, so their tracks and columns are wide.
     """
 
-    WIDTH = {"vdd": 3.0, "vss": 3.0, "vbq": 2.0}
+    WIDTH = {"vdd": 3.0, "vss": 3.0, "vbq": 2.0, "dtest": 1.5, "dt3": 1.5, "dt2": 1.0,
+             "dt1": 0.6, "dt0": 0.6, "dfix": 0.6}
     COLUMN = {"vdd": 8.0, "vss": 8.0, "vbq": 4.0}
     SPACE, STUB = 0.3, 0.3
 

@@ -139,3 +139,15 @@ and the pair's layout, beside the rework of the pair's bias (design review,
 finding V2). Gain at slow_hot stays under the 10.4 dB aim, and with every
 tank-net resistance removed from the netlist of commit 1f49dfc it was
 10.52 dB.
+
+**DAC headroom in test mode.** On the extracted core at slow_cold, ccode 15
+the test branch's DAC copy kept 0.092 V against the 0.1 V of the
+dac_headroom_test row (``signoff sim signoff/tflna.toml osc --corner
+slow_cold --at ccode=15`` at commit 3ba4f06), where the smallest branches
+kept 0.14 V. Each branch's drain track joins its steering switches on Metal3
+0.3 um wide, so the drop along it grew with the branch's current, up to
+about 50 mV for the 66 test units. The drain tracks of the test branch and
+of ccode bits 3 to 0 and the fixed share are now 1.5, 1.5, 1.0, 0.6, 0.6
+and 0.6 um wide. The same case then kept 0.110 V, with settling (123 ns)
+and swing (155 mV a side) as before, and ``signoff run signoff/core.toml``
+ended SIGNOFF PASS.
