@@ -17,7 +17,9 @@ The limiter circuit that answers C2 and C9 (an uncrossed npn pair on the
 tank with a divider bias) and the switched base feed were chosen after
 those reviews, and were then reviewed on their own by hand calculation and
 15 short simulations (L1 and L2). N1 and N2 were found when the noise figure at the
-crossings was split by device.
+crossings was split by device. V1 to V6 come from a review of the drawn core
+and the closed corners, whose suspected faults were run on scratch copies of
+the project.
 
 .. list-table:: Review findings and their cover.
    :header-rows: 1
@@ -330,3 +332,75 @@ crossings was split by device.
      - minor
      - Not fixed. A switch on the base side of the resistor was not tried.
      - noise row
+   * - V1
+     - Every bench but one simulated the core's schematic with 40 fF a side
+       of estimated wiring. On the reduced extraction tune_high fell to
+       1.900 GHz at slow_cold and the noise figure rose to 7.18 dB at
+       fast_hot.
+     - critical
+     - Fixed. Every bench of signoff/tflna.toml simulates the reduced
+       extraction, which ``make extracted`` builds from the layout before
+       the sign-off, and the probes inside the core come from it. The pad
+       capacitor went from 27.3 to 25.2 um, the bank switch from 24 to
+       30 um, the test-mode feeds lost their tracks (their 25 fF let the
+       28 kohm feeds' noise into the bases), and the DAC's drain tracks
+       were widened (note on the tank on the extracted core).
+     - every row of signoff/tflna.toml with the core drawn; gain_extracted
+       and bank_q in signoff/core.toml
+   * - V2
+     - slow_hot (beta near 280 at the test density): test mode at ccode 15
+       does not settle, ccode 8 holds 112 mV a side, and normal mode at Q
+       code 15, ccode 15 leaves 0.054 V across a DAC copy.
+     - critical
+     - Not fixed. Six attempts at a bias that beta does not move are
+       recorded in the note on the test mode when hot with slow HBTs, the
+       last a servo that feeds the bases from PMOS sources. It held the DAC
+       headroom at every corner but broke start-up and stress on the
+       extracted core, so none was kept. The rows that fail at slow_hot are
+       in the pending list.
+     - settle, test_swing, dac_headroom rows and ringdown at slow_hot;
+       pending list
+   * - V3
+     - vddd ranges apart from vdd, and the pins arrive at vddd levels. At
+       vdd 1.32 V and vddd 1.08 V lna_in's feedback switches and every
+       vdd-domain gate driven from a pin are under-driven by 0.24 V.
+     - minor
+     - Fixed. The locked corners set vddd apart (fast_hot 1.08 V against
+       1.32 V, slow_hot 1.32 V against 1.08 V), every bench drives the pins
+       at vddd levels, and ccode, qcode and test enter the vdd domain
+       through a latch level shifter (lshift) with no static current. The
+       readout stays on vddd and takes test from the pin.
+     - every row at the four corners; level_static and level_delay rows
+   * - V4
+     - The Q codes move the loaded Q only from 7.35 to 8.95 at tt, ccode 8,
+       because the pair current tracks the start current too weakly over
+       the capacitor codes and ccode 0 binds every code.
+     - major
+     - Not fixed yet. The ccode share of the pair current has not been set
+       again from the start current, so the Q range stands in the pending
+       list with the loaded-Q stretch row.
+     - stability row; loaded_q stretch row; pending list
+   * - V5
+     - The clean-clone CI run took 2851 s on 8 cores, and the extraction
+       and a fourth corner would have brought it near the 120 minutes at
+       which a submission no longer lands.
+     - major
+     - Fixed. The test-mode runs stop once their figures are decided, the
+       ring and recover benches release test once the oscillation has
+       settled, KLU serves the decks with a long transient, gmin stepping
+       starts after 100 plain Newton iterations in factors of three, and
+       the chain bench's step is 10 ps. Each change's effect on the figures
+       was measured (note on CI over its 30-minute aim).
+     - CI time and bench time table in README
+   * - V6
+     - fast_hot, ccode 0, Q code 15, RF input open: the held 367 mV fell to
+       30 uV within 3 ns, the tank then relaxed through a slow tail of a few
+       uV, and the post read a decay of -3.95 dB.
+     - minor
+     - Fixed. The ring post takes out the slow part (the mean over one held
+       period about each instant) before it reads the envelope, tested on
+       tones that die into a slow tail of either sign and on one that does
+       not die. The comment on the open input, now in ring_open.sp, follows
+       the run, and ring_open repeats the ringdown with the RF input open.
+     - ringdown and ringdown_open rows; tests of meas.post ring and
+       meas.timing
