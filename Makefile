@@ -111,6 +111,14 @@ qcode-step:
 	signoff sim crossings/qstep.toml qstep -j 1 --corner tt,slow_cold,fast_hot --out $(QSTEP_OUT) > $(QSTEP_OUT).txt; status=$$?; cat $(QSTEP_OUT).txt; \
 	$(PYTHON) -m crossings.collect $(QSTEP_OUT) > $(QSTEP_OUT).md || status=1; exit $$status
 
+# The ringdown with the RF input open at the four locked corners, eight
+# transients of up to 360 ns that CI's time cannot hold.
+RING_OPEN_OUT ?= build/crossings/ring_open
+
+.PHONY: ring-open
+ring-open: extracted
+	signoff sim crossings/ring_open.toml ring_open -j $(CROSS_JOBS) --corner tt,slow_cold,fast_hot,slow_hot --out $(RING_OPEN_OUT)
+
 # Two 140 ns transients of the whole circuit at tt, about 4 minutes on one
 # core, to compare with the model's intercept.
 .PHONY: iip3-transistor

@@ -95,10 +95,10 @@ XMol    vlr    testb  dlim   vdd  sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.48p as=3.
 XMdl    vss    testd  dlim   vdd  sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.48p as=3.48p pd=25.7u ps=25.7u
 XMgl    vlr    testb  vss    vss  sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 XQl     vlr    vlr    vss    vss  npn13G2 Nx=1
-XRla    vlr    vl1    vss rppd w=0.5u l=9.7u      ; 5 kohm
+XRla    vlr    vl1    vss rppd w=0.5u l=7.1u      ; 3.7 kohm
 XRlb    vl1    vl2    vss rppd w=0.5u l=3.9u      ; 2 kohm, shorted from ccode 8
-XRlc    vl2    vbl    vss rppd w=0.5u l=1.9u      ; 1 kohm, shorted from ccode 4
-XRld    vbl    vss    vss rppd w=0.5u l=141u      ; 71.6 kohm, vbl at 0.90 of vlr at ccode 0
+XRlc    vl2    vbl    vss rppd w=0.5u l=3.3u      ; 1.7 kohm, shorted from ccode 4
+XRld    vbl    vss    vss rppd w=0.5u l=141u      ; 71.6 kohm, vbl at 0.906 of vlr at ccode 0 and 0.951 from ccode 12
 XMlb    vl1    cb3    vl2    vdd  sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 XMlc    vl2    cb2    vbl    vdd  sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 .ends qdac

@@ -70,6 +70,48 @@ the run times below are longer than on an idle machine.
      - 1655
      - 1645
 
-**Status.** Still over the aim. The test-mode transients take about 70 %
-of the simulation time, and each costs about 16 ms a time point at a 20 ps
-step, almost all of it in the device models.
+**Status after attempt 1.** Still over the aim. The test-mode transients
+took about 70 % of the simulation time, and each cost about 16 ms a time
+point at a 20 ps step, almost all of it in the device models.
+
+**Attempt 2.** Every bench now simulates the reduced extraction of the core,
+at four corners, which by itself costs about three times the schematic in a
+transient. Each lever below was measured on one run at tt on a machine
+shared with other jobs (``signoff sim signoff/tflna.toml BENCH --corner
+tt``), against the same deck before the change.
+
+.. list-table:: Levers of attempt 2.
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Lever
+     - Time
+     - Figures
+   * - KLU in the decks with a long transient
+     - 60 ns of test mode: 39.5 s of transient analysis against 72.8 s
+     - the same tank swing to seven digits
+   * - osc and osc50 stop once the last eight fdiv periods lie within
+       0.2 % of their mean and the envelope has held within 1 % for 25 ns
+     - ccode 15: 148 s against 355 s (KLU in both)
+     - settling 35.66 ns as over 300 ns, test frequency 0.03 % apart
+   * - ring and recover release test once the envelope has held
+     - ring ccode 0: 86 s; recover: 137 s
+     - ringdown held within 0.7 % before the edge
+   * - plain Newton limited to 100 iterations before gmin stepping
+     - 421 iterations an operating point against 821
+     - the same tank voltage to ten digits
+   * - gmin stepping in factors of three
+     - mm at slow_hot: 152 CPU-s against 268
+     - the same rejection for all 30 samples
+   * - chain bench at a 10 ps step
+     - 55 s against 125 s
+     - gain within 0.001 dB
+
+Two more were tried and not kept. Shorting the supply meshes of the core in
+the reduction took another 20 % off a transient, but moved the test-mode
+swing by 3.8 % and the DAC headroom by 8 mV, because the vdd mesh sets the
+DAC copies' drops. KLU in the AC decks halved their time, but met a singular
+matrix at the operating point of two of the 30 slow_hot mismatch samples,
+which the sparse solver solves, so those decks keep it. Half as many points
+a decade in the stab bench saved nothing, because its 16 operating points
+take most of its time.
