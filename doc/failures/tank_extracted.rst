@@ -152,7 +152,7 @@ and 0.6 um wide. The same case then kept 0.110 V, with settling (123 ns)
 and swing (155 mV a side) as before, and ``signoff run signoff/core.toml``
 ended SIGNOFF PASS.
 
-**Test swing at fast_hot.** The whole sign-off run at commit d2d85cd gave
+**Test swing at fast_hot.** The whole sign-off run at commit f920742 gave
 260.2 mV a side at fast_hot, ccode 15 against the 250 mV top of the
 test_swing row (246.7 mV on the cells before the changes above, run on the
 same extraction flow at commit f508632). The layout's lower tank loss and
@@ -163,9 +163,9 @@ settled oscillation to release. The limiter's bias share was raised at the
 high codes: 0.906 of the diode at ccode 0 to 3 (0.900 before), 0.926 at ccode
 4 to 7, 0.930 at ccode 8 to 11 and 0.951 from ccode 12 (0.935 before), with
 the divider at 3.7, 2 and 1.7 kohm above 71.6 kohm. The osc bench then gave
-234.5 mV at fast_hot, ccode 15 and 137.2 mV at slow_cold, ccode 15 (settling
-128.4 ns) (``signoff sim signoff/tflna.toml osc`` on a copy of commit
-d2d85cd with the change). Shares of 0.957 and 0.946 from ccode 12 gave
+234.5 mV at fast_hot, ccode 15 and 137.2 mV at slow_cold, ccode 15, where
+it settled in 128.4 ns (``signoff sim signoff/tflna.toml osc`` on a copy of
+commit f920742 with the change). Shares of 0.957 and 0.946 from ccode 12 gave
 223.8 and 242.1 mV at fast_hot against 129.7 and 142.7 mV at slow_cold, and
 with either the ring bench at fast_hot, ccode 15 held its envelope within
 0.52 % before the release.
