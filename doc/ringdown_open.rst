@@ -74,4 +74,4 @@ The row is met wherever the test mode holds an oscillation. At slow_hot,
 ccode 15 the tank held 0.7 mV when test fell at the 300 ns limit, which is
 the failure of the test mode when beta is low (tflna:spec:settle in the
 pending list), so there was nothing to ring down. fast_hot, ccode 0 falls
-least, 33.8 dB, as the design review's run with the open input showed.
+least, 33.8 dB.
