@@ -401,6 +401,7 @@ the project.
        period about each instant) before it reads the envelope, tested on
        tones that die into a slow tail of either sign and on one that does
        not die. The comment on the open input, now in ring_open.sp, follows
-       the run, and ring_open repeats the ringdown with the RF input open.
-     - ringdown and ringdown_open rows; tests of meas.post ring and
-       meas.timing
+       the run, and ring_open repeats the ringdown with the RF input open
+       as an own row outside CI, whose time has no room for it.
+     - ringdown row; ringdown_open by ``make ring-open`` (record Ringdown
+       with the RF input open); tests of meas.post ring and meas.timing
