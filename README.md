@@ -64,6 +64,12 @@ The figures below were made by `signoff run` on signoff/tflna.toml and signoff/c
 | gain_extracted (own) | 11.86 dB (slow_cold, extracted) | at least 10 dB | met | gain_drawn |
 <!-- results end -->
 
+The time that the clean-clone CI run took is given below, with each bench's
+share.
+
+<!-- ci time begin -->
+<!-- ci time end -->
+
 The datasheet, doc/datasheet.rst, gives the ports, operating conditions,
 the results at each corner, the main curves, the test-mode procedure and the
 open items.
@@ -99,9 +105,12 @@ The datasheet's curves come from fresh runs at tt with `make plots`. Other
 targets: `make flow` runs the counter through the OpenROAD flow, `make
 tables` sweeps the device tables again, `make sizing` compares the first-cut
 sizes with the cells, `make tt-BENCH` runs one bench at tt, and `make
-crossings`, `make mismatch`, `make qcode-step` and `make readout-cosim` run
-the records outside CI (doc/crossings.rst, doc/mismatch_q15.rst,
-doc/qcode_step.rst and the readout co-simulation in doc/datasheet.rst).
+crossings`, `make mismatch`, `make qcode-step`, `make ring-open` and `make
+readout-cosim` run the records outside CI (doc/crossings.rst,
+doc/mismatch_q15.rst, doc/qcode_step.rst, doc/ringdown_open.rst and the
+readout co-simulation in doc/datasheet.rst). The osc and power benches
+probe the core by the names in its extraction, so they cannot run with
+`signoff sim --schematic`.
 
 ## Contents
 
@@ -109,7 +118,7 @@ The project is laid out as follows.
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block: lna_in, qpair, capbank, qdac, bias, lna_out, cml2cmos, div16, core and the top level tflna |
+| cells/ | one SPICE subcircuit a block: lna_in, qpair, capbank, qdac, bias, lna_out, cml2cmos, div16, lshift, core and the top level tflna |
 | models/ | the lumped coil model (2.0 nH a side, Q of 15) and the Verilog-A model of the whole amplifier |
 | charac/ | block characterisation, the model's fit and its bench against the transistors |
 | rtl/ | fcount, the test-mode counter in SystemVerilog, delivered beside the analog top level |
@@ -127,13 +136,17 @@ The project is laid out as follows.
 
 ## Status
 
-The whole circuit is at transistor level and is judged at three corners,
-with mismatch on the balance row, and its gain also around the extracted
-core. The Verilog-A model, the counter with its testbench, reset test and
-OpenROAD flow, and four planted faults (two in circuits, one in the layout,
-one in the logic) are in. Every other bench still simulates the core's
-schematic, the crossing record and the model's test frequency have open
-cases, and two stretch rows are unmet. `signoff/pending` lists each with
-its reason, and CI prints it. The clean-clone CI run at commit 2872b72 ended
-SIGNOFF PASS on both configurations in 4586 s on 8 cores, well over the
-30 minutes that CI aims at (ci_time in the pending list).
+The whole circuit is at transistor level, with the resonator core drawn,
+extracted and reduced in every bench, and it is judged at the four locked
+corners (tt, slow_cold, fast_hot and slow_hot, with vddd apart from vdd),
+with mismatch on the balance row. ccode, qcode and test enter the vdd domain
+through level shifters. The Verilog-A model, characterised on the extracted
+core, the counter with its testbench, reset test and OpenROAD flow, and four
+planted faults (two in circuits, one in the layout, one in the logic) are
+in. Every binding row is met at tt, slow_cold and fast_hot. At slow_hot,
+where the npn13G2's beta falls near 280, the test mode does not start in
+time at ccode 15 and the DAC copies lose their headroom, because the pair's
+base feeds drop with beta. Six attempts at a bias that beta does not move
+are recorded, and none was kept. The Q range, the model's test-frequency
+term and the two stretch rows are open. `signoff/pending` lists each with
+its reason, and CI prints it.
