@@ -682,27 +682,20 @@ netgen LVS, and its RC extraction is simulated in the rows marked extracted.
 The items below are not met or not built. Each stands in signoff/pending,
 which CI prints, with its reason.
 
-* The rows of the whole circuit in section 5 are judged on the schematic
-  core, with the bank's wiring estimated. Only the gain row is judged
-  around the extracted core as well (gain_extracted). A reduced copy of the
-  extraction (Reduced extraction of the resonator core) matches it within
-  0.01 dB, but its test-mode transients still take about three times the
-  schematic's. On the extraction f0 sits about 3 % lower at ccode 8 than on
-  the schematic.
-* The loaded-Q stretch row is unmet, because Q code 15 is bounded by the
-  start current with the RF input shorted and lna_out is not neutralised.
-* The IIP3 stretch row is unmet on the model (-15.91 dBm in the CI run at
-  daa15cb) and was unmet on the transistors before lna_in's change
-  (-15.51 dBm at -40 dBm a tone, ``make iip3-transistor`` at 0840b34),
-  against -15 dBm.
-* At 85 C with wcs HBTs, corners that the sign-off corners never make, the
-  test mode starts late or holds too small a swing at ccode 8 and 15
-  (Corner crossings, section 4). Production test at those conditions is not
-  supported until this is fixed.
-* The model's test frequency at tt lies 0.07 % below the transistors' at
-  ccode 0, level with it at ccode 8 and 0.26 % below at ccode 15 (CI run at
-  daa15cb). The model has no term that moves the offset with the capacitor
-  code as the transistors' does.
-* A clean-clone CI run takes about 48 minutes against the 30 that it aims
-  at (note "CI over its 30-minute aim").
-
+* At slow_hot (slow devices and passives, vdd 1.08 V, 85 C, wcs HBTs), where
+  the npn13G2's beta falls near 280 at the test density, the pair's base
+  feeds drop several hundred mV. Test mode at ccode 15 then settles late or
+  not at all, holds too small a swing at ccode 8 and 15, leaves too little
+  voltage across the test branch's DAC copy, and holds no oscillation for
+  the ringdown at ccode 15. Normal mode at Q code 15 and ccode 15 leaves
+  too little voltage across a DAC copy there. The other three corners meet
+  every row. Production test at slow_hot conditions is not supported until
+  this is fixed. Six attempts at a bias that beta does not move are
+  recorded in the note on the test mode when hot with slow HBTs.
+* The Q codes move the loaded Q only from about 7.4 to 9 at tt, because the
+  pair current tracks the start current too weakly over the capacitor
+  codes. The loaded-Q stretch row is unmet.
+* The IIP3 stretch row is unmet on the model at tt.
+* The model has no term that moves the test frequency's offset from f0 with
+  the capacitor code, as the transistors' offset does.
+* A clean-clone CI run takes longer than the 30 minutes that it aims at.
