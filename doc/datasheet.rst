@@ -692,9 +692,11 @@ which CI prints, with its reason.
   every row. Production test at slow_hot conditions is not supported until
   this is fixed. Six attempts at a bias that beta does not move are
   recorded in the note on the test mode when hot with slow HBTs.
-* The Q codes move the loaded Q only from about 7.4 to 9 at tt, because the
+* The Q codes moved the loaded Q only from 7.35 to 8.95 at tt, ccode 8, in
+  the Q sweep at commit daa15cb (design review, finding V4), because the
   pair current tracks the start current too weakly over the capacitor
-  codes. The loaded-Q stretch row is unmet.
+  codes. This has not been changed since, and the loaded-Q stretch row is
+  unmet.
 * The IIP3 stretch row is unmet on the model at tt.
 * The model has no term that moves the test frequency's offset from f0 with
   the capacitor code, as the transistors' offset does.
