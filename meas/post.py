@@ -302,6 +302,13 @@ def code_number(text):
     return int(value)
 
 
+def given_or_echoed(options, flag, help_text, file_flag, echoed):
+    """A number given on the command line, or echoed by the deck into a file."""
+    group = options.add_mutually_exclusive_group(required=True)
+    group.add_argument(flag, type=float, help=help_text)
+    group.add_argument(file_flag, help=f"file in --dir whose first word is {echoed}")
+
+
 def parser():
     top = argparse.ArgumentParser(
         prog="python3 -m meas.post",
@@ -318,11 +325,8 @@ def parser():
         options[name].add_argument("--edge-ns", type=float, required=True,
                                    help="test pin rising edge time in ns")
     for name in ("ring", "recover"):
-        fall = options[name].add_mutually_exclusive_group(required=True)
-        fall.add_argument("--release-ns", type=float,
-                          help="test pin falling edge time in ns")
-        fall.add_argument("--release-file",
-                          help="file in --dir whose first word is the falling edge time in s")
+        given_or_echoed(options[name], "--release-ns", "test pin falling edge time in ns",
+                        "--release-file", "the falling edge time in s")
     options["osc"].add_argument("--ac-file",
                                 help="file in --dir with the normal-mode AC sweep of v(lp) and v(ln)")
     options["osc"].add_argument("--ccode", type=code_number,
@@ -333,11 +337,8 @@ def parser():
         options[name].add_argument("--netlist", type=Path, default=probes.NETLIST,
                                    help="the extracted core that was simulated, for its probe names")
     for name in ("chain", "recover"):
-        tone = options[name].add_mutually_exclusive_group(required=True)
-        tone.add_argument("--freq", type=float,
-                          help="tone frequency in Hz")
-        tone.add_argument("--freq-file",
-                          help="file in --dir whose first word is the tone frequency in Hz")
+        given_or_echoed(options[name], "--freq", "tone frequency in Hz",
+                        "--freq-file", "the tone frequency in Hz")
     chain_options = options["chain"]
     chain_options.add_argument("--vsource", type=float, required=True,
                                help="open-circuit differential source amplitude in V")
