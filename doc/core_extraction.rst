@@ -334,92 +334,32 @@ meshes that carry current (vdd, vss, vbq and the DAC's drains).
 6 Use in sign-off
 -----------------
 
-A copy of signoff/core.toml with ``extracted =
-"build/extracted/core_reduced.spice"`` on core passed ``signoff run --only
-lvs,pex`` at commit a0f7e14. LVS reported "244 devices and 14 ports match"
-for core, and its comparison of the given netlist with the schematic ended
-"Circuits match uniquely". pex reported "7071 fF and 1216 resistors of
-wiring". With that key set, ``signoff extract`` writes the given netlist in
-place of Magic's, so Magic's netlist for the reduction must come from a run
-without it. With ``extracted = "$core_netlist"`` on core and
-``core_netlist`` set in [vars], an empty value on the command line leaves
-the key out:
+Every bench of signoff/tflna.toml simulates the reduced netlist: core is a
+drawn leaf there, with ``extracted = "build/extracted/core_reduced.spice"``.
+signoff/core.toml names no extracted netlist, so ``signoff extract`` on it
+writes Magic's own, and ``make extracted`` builds the rest from the layout
+before every sign-off:
 
 ::
 
-    signoff extract signoff/core.toml core -D core_netlist= --out build/extracted/log --to build/extracted/magic
+    signoff extract signoff/core.toml core --out build/extracted/log --to build/extracted/magic
     python3 layout/reduce.py build/extracted/magic/core.spice build/extracted/core_reduced.spice
+    python3 layout/probes.py build/extracted/core_reduced.spice build/extracted/core_probes.ctl
 
-The reduced netlist must be written again after every change of the
-layout. LVS still compares it with the schematic, but a layout change that
-keeps the connections (a wider track) would otherwise pass on the old
-wiring.
+signoff compares the given netlist with the schematic in LVS on every run.
+The gain_extracted row of signoff/core.toml stays on Magic's netlist, so
+that its figure beside the gain row of signoff/tflna.toml gives the
+reduction's error at each corner.
 
 signoff does not map the schematic's hierarchical names onto the flat
-netlist: ``v(xdut.xcore.xbank.xu0_0.a)`` is refused by ngspice with Magic's
-netlist and with the reduced one alike. A probe names the flat net, where
-``x1/n`` becomes ``x1_n``. LVS cannot tell apart the units of one bank
-bit, so Magic names only the unit of bit 0 after the schematic and gives
-the others names from their position. The table below takes a bit's units
-in column order from the left, and these names were the same in two
-extractions. The names of the other pieces of a net (NET__*) change
-between extraction runs, so no deck should use them.
-
-.. list-table:: Flat names of the bank units' nodes (probe as xdut.xcore.NAME).
-   :header-rows: 1
-   :widths: 20 40 40
-
-   * - Unit
-     - a (tp side)
-     - b (tn side)
-   * - xu0_0
-     - xbank_xu0_0_a
-     - xbank_xu0_0_b
-   * - xu1_0
-     - net_70_28_18_2
-     - net_69_81_18_2
-   * - xu1_1
-     - net_198_28_18_2
-     - net_197_81_18_2
-   * - xu2_0
-     - net_38_28_18_2
-     - net_37_81_18_2
-   * - xu2_1
-     - net_102_28_18_2
-     - net_101_81_18_2
-   * - xu2_2
-     - net_166_28_18_2
-     - net_165_81_18_2
-   * - xu2_3
-     - net_230_28_18_2
-     - net_229_81_18_2
-   * - xu3_0
-     - net_22_28_18_2
-     - net_21_81_18_2
-   * - xu3_1
-     - net_54_28_18_2
-     - net_53_81_18_2
-   * - xu3_2
-     - net_86_28_18_2
-     - net_85_81_18_2
-   * - xu3_3
-     - net_118_28_18_2
-     - net_117_81_18_2
-   * - xu3_4
-     - net_150_28_18_2
-     - net_149_81_18_2
-   * - xu3_5
-     - net_182_28_18_2
-     - net_181_81_18_2
-   * - xu3_6
-     - net_214_28_18_2
-     - net_213_81_18_2
-   * - xu3_7
-     - net_246_28_18_2
-     - net_245_81_18_2
-
-The bank's gates and the DAC's drains keep their schematic names in flat
-form (xbank_g2, xdac_dfix, xdac_dtest), and vbq stays vbq.
+netlist. A probe names the flat net, where ``x1/n`` becomes ``x1_n``, so
+the DAC's drains are ``xdac_dq0`` and the like. LVS cannot tell apart the
+units of one bank bit, so Magic names only the unit of bit 0 after the
+schematic and gives the others names from their position, and those names
+hold between runs of one layout only. layout/probes.py therefore finds the
+bank switches in the reduced netlist by their gates (xbank_g0 to xbank_g3)
+and the DAC's drains by their labels, and writes the lists that the osc and
+power benches source. The posts read the same netlist for the same names.
 
 7 Limits
 --------
