@@ -46,6 +46,43 @@ def values(*paths):
     return found
 
 
+def run_where(folder):
+    """'slow_hot ccode=15' from a run folder named slow_hot_ccode_15."""
+    for corner in CORNERS:
+        if folder == corner or folder.startswith(corner + "_"):
+            rest = folder[len(corner) + 1:]
+            if not rest:
+                return corner
+            name, _, value = rest.rpartition("_")
+            return f"{corner} {name}={value}"
+    return folder
+
+
+def from_runs(specs, measured, spec_folder):
+    """Figures of the rows that values.csv leaves out, because one of their
+    runs gave no value, read from each run's post.log; and the places of
+    the runs that gave none."""
+    missing = {}
+    for row in specs:
+        if row["name"] in measured:
+            continue
+        bench, name = row["figure"].split(".", 1)
+        folder = Path(spec_folder) / bench
+        if not folder.is_dir():
+            continue
+        for run in sorted(path for path in folder.iterdir() if path.is_dir()):
+            log = run / "post.log"
+            found = [line.split("=", 1)[1] for line in
+                     (log.read_text().splitlines() if log.exists() else [])
+                     if line.split("=", 1)[0].strip() == name]
+            if found:
+                measured.setdefault(row["name"], []).append(
+                    (float(found[0]), run_where(run.name), "schematic"))
+            else:
+                missing.setdefault(row["name"], []).append(run_where(run.name))
+    return missing
+
+
 def margin(row, value):
     sides = []
     if "min" in row:
@@ -68,7 +105,7 @@ def limit_text(row):
     return f"at most {row['max']} {unit}"
 
 
-def table(specs, locked, measured, stamp):
+def table(specs, locked, measured, missing, stamp):
     lines = [f"The figures below were made by `signoff run` on signoff/tflna.toml "
              f"and signoff/core.toml "
              f"({stamp}). Each is the worst over the corners, codes and "
@@ -86,25 +123,35 @@ def table(specs, locked, measured, stamp):
             lines.append(f"| {row['name']} ({kind}) | not run | {limit} | not built yet | {bench} |")
             continue
         value, where, netlist = worst(row, measured[row["name"]])
-        met = margin(row, value) >= 0
+        met = margin(row, value) >= 0 and not missing.get(row["name"])
         status = "met" if met else "missed"
         netlist = source(row, netlist)
-        lines.append(f"| {row['name']} ({kind}) | {value:.4g} {unit} ({where}, {netlist}) "
-                     f"| {limit} | {status} | {bench} |")
+        figure = f"{value:.4g} {unit} ({where}, {netlist})"
+        if missing.get(row["name"]):
+            figure = f"no figure at {', '.join(missing[row['name']])}; elsewhere " + figure
+        lines.append(f"| {row['name']} ({kind}) | {figure} | {limit} | {status} | {bench} |")
     return "\n".join(lines)
 
 
 def source(row, netlist):
-    if row["figure"].startswith("model."):
-        return "model against schematic"
-    if row["figure"].startswith("logic."):
+    """What a figure comes from. signoff/tflna.toml simulates the reduced
+    extraction of the core in every bench that holds the core, and labels
+    its figures schematic for the blocks around it."""
+    bench = row["figure"].split(".")[0]
+    if bench == "model":
+        return "model against the extracted core"
+    if bench == "logic":
         return "RTL"
-    if row["figure"].startswith("flow."):
+    if bench == "flow":
         return "routed counter"
-    return "extracted" if netlist == "layout" else netlist
+    if netlist == "layout":
+        return "Magic's extraction"
+    if bench in ("lshift", "readout"):
+        return "schematic"
+    return "extracted core"
 
 
-def sheet_table(specs, measured, stamp):
+def sheet_table(specs, measured, missing, stamp):
     lines = [f"The figures below come from ``signoff run`` on signoff/tflna.toml and "
              f"signoff/core.toml ({stamp}). Each cell holds the worst figure at that "
              "corner over the codes and mismatch samples that its row covers. The "
@@ -120,6 +167,11 @@ def sheet_table(specs, measured, stamp):
         cells, netlists = [], set()
         for corner in CORNERS:
             here = [item for item in found if item[1].split()[0] == corner]
+            gaps = [where for where in missing.get(row["name"], []) if where.split()[0] == corner]
+            if gaps:
+                cells.append("no figure at " + ", ".join(where.split(maxsplit=1)[1]
+                                                         if " " in where else where for where in gaps))
+                continue
             if not here:
                 cells.append("not run")
                 continue
@@ -128,7 +180,8 @@ def sheet_table(specs, measured, stamp):
             detail = where.split(maxsplit=1)[1] if " " in where else ""
             cells.append(f"{value:.4g} {unit}" + (f" ({detail})" if detail else ""))
         if found:
-            status = "met" if margin(row, worst(row, found)[0]) >= 0 else "missed"
+            status = "met" if margin(row, worst(row, found)[0]) >= 0 and \
+                not missing.get(row["name"]) else "missed"
         else:
             status = "not built yet"
         if row.get("stretch"):
@@ -226,12 +279,13 @@ def main(argv=None):
     _, tail = rest.split(END, 1)
     specs = rows(args.limits, *args.config)
     measured = values(*args.values)
+    missing = from_runs(specs, measured, args.runs[0])
     locked = {row["name"] for row in rows(args.limits)}
-    readme.write_text(f"{head}{BEGIN}\n{table(specs, locked, measured, stamp)}\n{END}{tail}")
+    readme.write_text(f"{head}{BEGIN}\n{table(specs, locked, measured, missing, stamp)}\n{END}{tail}")
     replace_between(readme, TIME_BEGIN, TIME_END,
                     time_table(ci_time(args.ci_time), bench_times(*args.runs), stamp))
     replace_between(Path(args.datasheet), SHEET_BEGIN, SHEET_END,
-                    sheet_table(specs, measured, stamp))
+                    sheet_table(specs, measured, missing, stamp))
     return 0
 
 
