@@ -7,7 +7,6 @@ tflna chain: transducer gain of a small tone through the whole circuit
 
 .param ccode=8 qcode=8 test=0
 .include benches/fixture.spice
-.options klu
 Vtest  tests 0     {vddd*test}
 
 * ---------------------------------------------------------------- source and load

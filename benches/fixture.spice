@@ -45,7 +45,7 @@ Cfdiv  fdiv  0     50f
 .nodeset v(xdut.xcore.vbq)=0.8 v(outp)=1.07 v(outn)=1.07
 .options itl1=100 gminfactor=3
 
-* Decks with a long transient add .options klu, which halves their time. The
-* others keep the sparse solver: KLU met a singular matrix at the operating
-* point of two of the 30 slow_hot mismatch samples that sparse solves, and it
-* breaks .noise.
+* Every deck keeps the sparse solver. KLU halves a transient's time, but it
+* met a singular matrix at operating points that sparse solves (two of the
+* 30 slow_hot mismatch samples, and the ring bench at tt on one extraction
+* of the core), and it breaks .noise.

@@ -49,7 +49,7 @@ C4     p4    outn  10n
 
 .nodeset v(xdut.tp)=1.2 v(xdut.tn)=1.2 v(xdut.vref_in)=0.8 v(xdut.vref_out)=0.8
 .nodeset v(outp)=1.07 v(outn)=1.07
-.options itl1=100 klu
+.options itl1=100
 
 .control
 ac lin 401 1.3e9 2.1e9

@@ -7,7 +7,6 @@ tflna power: supply power and DAC headroom in normal mode
 
 .param ccode=15 qcode=15 test=0
 .include benches/fixture.spice
-.options klu
 .include benches/ports.spice
 Vtest  tests 0     {vddd*test}
 

@@ -8,7 +8,6 @@ tflna recover: gain recovery after the test pin falls
 
 .param ccode=8 qcode=8 test=0 edge=30n
 .include benches/fixture.spice
-.options klu
 
 * ---------------------------------------------------------------- test pin
 Vtest  held  0     pwl(0 0 {edge} 0 {edge+100p} {vddd})

@@ -14,8 +14,12 @@
 * past it.
 
 .control
+* A run whose operating point failed has no time vector; the count ends the
+* loop there, and the post then fails on the missing record.
 let released = 0
-while released eq 0
+let checks = 0
+while released + (checks ge 40) eq 0
+  let checks = checks + 1
   let record_end = time[length(time) - 1]
   let watched = $held_wave
   let slope = deriv(watched)

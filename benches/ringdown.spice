@@ -8,7 +8,6 @@
 * the 20 ns before the fall.
 
 .include benches/fixture.spice
-.options klu
 
 * ---------------------------------------------------------------- test pin and kick
 Vtest  held  0     pwl(0 0 {edge} 0 {edge+100p} {vddd})

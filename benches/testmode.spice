@@ -9,7 +9,6 @@
 * ngspice devices are silent in transient.
 
 .include benches/fixture.spice
-.options klu
 
 * ---------------------------------------------------------------- test pin and kick
 Vtest  tests 0     pwl(0 0 {edge} 0 {edge+100p} {vddd})
@@ -62,8 +61,12 @@ save $tank $bank $dac
 stop when time > 150n
 tran 20p 500n 0 20p
 
+* A run whose operating point failed has no time vector; the count ends the
+* loop there, and the post then fails on the missing record.
 let settled = 0
-while settled eq 0
+let checks = 0
+while settled + (checks ge 20) eq 0
+  let checks = checks + 1
   let record_end = time[length(time) - 1]
   if record_end gt 499n
     break

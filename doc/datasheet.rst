@@ -186,7 +186,7 @@ npn13G2 beta is lowest).
 
 .. results begin
 
-The figures below come from ``signoff run`` on signoff/tflna.toml and signoff/core.toml (2026-12-21, commit daa15cb). Each cell holds the worst figure at that corner over the codes and mismatch samples that its row covers. The last column says whether it comes from the schematic, the extracted core, the model or the RTL.
+The figures below come from ``signoff run`` on signoff/tflna.toml and signoff/core.toml (2026-12-21, commit b7925ff). Each cell holds the worst figure at that corner over the codes and mismatch samples that its row covers. The last column says whether it comes from the schematic, the extracted core, the model or the RTL.
 
 .. list-table::
    :header-rows: 1
@@ -196,109 +196,125 @@ The figures below come from ``signoff run`` on signoff/tflna.toml and signoff/co
      - tt
      - slow_cold
      - fast_hot
+     - slow_hot
      - Source
      - Status
    * - gain
      - at least 10 dB
-     - 14.58 dB
-     - 12.22 dB
-     - 16.46 dB
-     - schematic
+     - 14.41 dB
+     - 12.07 dB
+     - 16.33 dB
+     - 10.38 dB
+     - extracted core
      - met
    * - tune_low
      - at most 1.45 GHz
-     - 1.339 GHz
-     - 1.275 GHz
-     - 1.413 GHz
-     - schematic
+     - 1.357 GHz
+     - 1.293 GHz
+     - 1.43 GHz
+     - 1.293 GHz
+     - extracted core
      - met
    * - tune_high
      - at least 1.95 GHz
-     - 2.129 GHz
-     - 2.034 GHz
-     - 2.238 GHz
-     - schematic
+     - 2.049 GHz
+     - 1.973 GHz
+     - 2.135 GHz
+     - 1.972 GHz
+     - extracted core
      - met
    * - tune_cover
      - at least 100 %
      - 100 %
      - 100 %
      - 100 %
-     - schematic
+     - 100 %
+     - extracted core
      - met
    * - stability
      - at least 1
-     - 8.448
-     - 7.699
-     - 7.426
-     - schematic
+     - 8.452
+     - 7.698
+     - 7.9
+     - 7.54
+     - extracted core
      - met
    * - noise
      - at most 7 dB
-     - 5.528 dB
-     - 4.856 dB
-     - 6.275 dB
-     - schematic
+     - 5.934 dB
+     - 5.125 dB
+     - 6.866 dB
+     - 6.365 dB
+     - extracted core
      - met
    * - balance
      - at least 25 dB
-     - 32.48 dB (sample 20)
-     - 31.68 dB (sample 20)
-     - 33.28 dB (sample 20)
-     - schematic
+     - 31.74 dB (sample 30)
+     - 31.31 dB (sample 30)
+     - 32.08 dB (sample 30)
+     - 31.3 dB (sample 30)
+     - extracted core
      - met
    * - settle
      - at most 200 ns
-     - 37.66 ns (ccode=15)
-     - 109.9 ns (ccode=15)
-     - 26.17 ns (ccode=15)
-     - schematic
-     - met
+     - 36.84 ns (ccode=15)
+     - 128.4 ns (ccode=15)
+     - 24.11 ns (ccode=15)
+     - no figure at ccode=15
+     - extracted core
+     - missed
    * - power
      - at most 16 mW
-     - 14.72 mW
+     - 14.49 mW
      - not run
      - not run
-     - schematic
+     - not run
+     - extracted core
      - met
    * - function_tt
      - at least 10 dB
-     - 14.58 dB
+     - 14.41 dB
      - not run
      - not run
-     - schematic
+     - not run
+     - extracted core
      - met
    * - function
      - at least 10 dB
-     - 14.58 dB
-     - 12.22 dB
-     - 16.46 dB
-     - schematic
+     - 14.41 dB
+     - 12.06 dB
+     - 16.33 dB
+     - 10.38 dB
+     - extracted core
      - met
    * - ringdown
      - at least 20 dB
-     - 90.55 dB (ccode=15)
-     - 86.63 dB (ccode=0)
-     - 91.09 dB (ccode=15)
-     - schematic
-     - met
+     - 148.1 dB (ccode=0)
+     - 156.2 dB (ccode=0)
+     - 136.4 dB (ccode=0)
+     - no figure at ccode=15
+     - extracted core
+     - missed
    * - model_match
      - at most 0.5 dB
-     - 0.0612 dB
-     - 0.0461 dB
-     - 0.0969 dB
-     - model against schematic
+     - 0.0734 dB
+     - 0.0538 dB
+     - 0.1115 dB
+     - 0.151 dB
+     - model against the extracted core
      - met
    * - logic_bench
      - at most 0
      - 0
      - not run
      - not run
+     - not run
      - RTL
      - met
    * - logic_code
      - at most 1 LSB
-     - 0.771 LSB
+     - 0.761 LSB
+     - not run
      - not run
      - not run
      - RTL
@@ -308,11 +324,13 @@ The figures below come from ``signoff run`` on signoff/tflna.toml and signoff/co
      - 0
      - not run
      - not run
+     - not run
      - RTL
      - met
    * - flow_drc
      - at most 0
      - 0
+     - not run
      - not run
      - not run
      - routed counter
@@ -322,6 +340,7 @@ The figures below come from ``signoff run`` on signoff/tflna.toml and signoff/co
      - 3.639 ns
      - not run
      - not run
+     - not run
      - routed counter
      - met
    * - flow_hold
@@ -329,91 +348,120 @@ The figures below come from ``signoff run`` on signoff/tflna.toml and signoff/co
      - 0.1212 ns
      - not run
      - not run
+     - not run
      - routed counter
      - met
    * - iip3
      - at least -15 dBm
-     - -15.91 dBm
+     - -15.86 dBm
      - not run
      - not run
-     - model against schematic
+     - not run
+     - model against the extracted core
      - missed, stretch
    * - loaded_q
      - at least 18
-     - 7.747
-     - 7.791
-     - 7.596
-     - schematic
+     - 7.625
+     - 7.716
+     - 7.692
+     - 7.396
+     - extracted core
      - missed, stretch
    * - readout_divide
      - 15.9 to 16.1
      - 16
      - 16
      - 16
+     - 15.99
+     - schematic
+     - met
+   * - level_static
+     - at most 100 nA
+     - 0.2626 nA
+     - 0.01304 nA
+     - 13.61 nA
+     - 0.2262 nA
+     - schematic
+     - met
+   * - level_delay
+     - at most 1000 ps
+     - 390.1 ps
+     - 558.4 ps
+     - 296.8 ps
+     - 582 ps
      - schematic
      - met
    * - settle_50ohm
      - at most 200 ns
-     - 30.96 ns (ccode=15)
-     - 94.27 ns (ccode=15)
-     - 22.66 ns (ccode=15)
-     - schematic
-     - met
+     - 36.66 ns (ccode=15)
+     - 116.2 ns (ccode=15)
+     - 22.7 ns (ccode=15)
+     - no figure at ccode=15
+     - extracted core
+     - missed
    * - test_stress
      - at most 1.6 V
-     - 1.371 V (ccode=15)
-     - 1.222 V (ccode=0)
-     - 1.511 V (ccode=15)
-     - schematic
-     - met
+     - 1.392 V (ccode=0)
+     - 1.239 V (ccode=0)
+     - 1.568 V (ccode=0)
+     - no figure at ccode=15
+     - extracted core
+     - missed
    * - test_swing
      - 120 to 250 mV
-     - 204.3 mV (ccode=0)
-     - 148.3 mV (ccode=15)
-     - 235.7 mV (ccode=15)
-     - schematic
-     - met
+     - 199.4 mV (ccode=0)
+     - 137.4 mV (ccode=15)
+     - 234.8 mV (ccode=15)
+     - no figure at ccode=15
+     - extracted core
+     - missed
    * - dac_headroom_test
      - at least 0.1 V
-     - 0.2382 V (ccode=15)
-     - 0.1158 V (ccode=8)
-     - 0.3658 V (ccode=15)
-     - schematic
-     - met
+     - 0.2182 V (ccode=15)
+     - 0.1082 V (ccode=8)
+     - 0.3488 V (ccode=15)
+     - no figure at ccode=15
+     - extracted core
+     - missed
    * - dac_headroom_normal
      - at least 0.1 V
-     - 0.2303 V
-     - 0.1226 V
-     - 0.3901 V
-     - schematic
-     - met
+     - 0.2098 V
+     - 0.1108 V
+     - 0.3592 V
+     - 0.04936 V
+     - extracted core
+     - missed
    * - readout_error
      - at most 1 %
-     - 0.378 % (ccode=0)
-     - 0.2399 % (ccode=0)
-     - 0.3867 % (ccode=0)
-     - schematic
-     - met
+     - 0.3028 % (ccode=0)
+     - 0.2191 % (ccode=0)
+     - 0.2816 % (ccode=0)
+     - no figure at ccode=15
+     - extracted core
+     - missed
    * - recover
      - at most 100 ns
-     - 8.79 ns
-     - 9.482 ns
-     - 9.555 ns
-     - schematic
+     - 9.022 ns
+     - 15.65 ns
+     - 7.953 ns
+     - 10.46 ns
+     - extracted core
      - met
    * - bank_q
      - at least 18.5
-     - 24.27
-     - 19.43
-     - 26.58
-     - extracted
+     - 28.55
+     - 22.88
+     - 31.28
+     - 19.81
+     - Magic's extraction
      - met
    * - gain_extracted
      - at least 10 dB
-     - 14.26 dB
-     - 11.86 dB
-     - 16.21 dB
-     - extracted
+     - 14.58 dB
+     - 12.24 dB
+     - 16.5 dB
+     - 10.55 dB
+     - Magic's extraction
      - met
 
 .. results end
@@ -700,4 +748,5 @@ which CI prints, with its reason.
 * The IIP3 stretch row is unmet on the model at tt.
 * The model has no term that moves the test frequency's offset from f0 with
   the capacitor code, as the transistors' offset does.
-* A clean-clone CI run takes longer than the 30 minutes that it aims at.
+* A clean-clone CI run on the sparse solver is expected to take about 260
+  CPU-minutes, more than a 2-core machine can hold within CI's 120 minutes.

@@ -385,12 +385,15 @@ the project.
        and a fourth corner would have brought it near the 120 minutes at
        which a submission no longer lands.
      - major
-     - Fixed. The test-mode runs stop once their figures are decided, the
-       ring and recover benches release test once the oscillation has
-       settled, KLU serves the decks with a long transient, gmin stepping
-       starts after 100 plain Newton iterations in factors of three, and
-       the chain bench's step is 10 ps. Each change's effect on the figures
-       was measured (note on CI over its 30-minute aim).
+     - Partly fixed. The test-mode runs stop once their figures are
+       decided, the ring and recover benches release test once the
+       oscillation has settled, gmin stepping starts after 100 plain Newton
+       iterations in factors of three, and the chain bench's step is 10 ps.
+       With KLU in the long transients the clean-clone run at b7925ff took
+       177.9 CPU-minutes, but KLU then failed an operating point, so every
+       deck keeps the sparse solver and the run is expected near 260
+       CPU-minutes (note on CI over its 30-minute aim, ci_time in the
+       pending list).
      - CI time and bench time table in README
    * - V6
      - fast_hot, ccode 0, Q code 15, RF input open: the held 367 mV fell to

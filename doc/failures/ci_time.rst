@@ -115,3 +115,15 @@ matrix at the operating point of two of the 30 slow_hot mismatch samples,
 which the sparse solver solves, so those decks keep it. Half as many points
 a decade in the stab bench saved nothing, because its 16 operating points
 take most of its time.
+
+**Result of attempt 2.** The clean-clone run at commit b7925ff took 27.9
+minutes of wall time and 177.9 CPU-minutes on 8 cores. In the next
+clean-clone run (commit ca6f6dc) KLU met a singular matrix at the operating
+point of the ring bench at tt, on rppd nodes in cml2cmos and lna_out, and the
+run's pause loop then spun on the missing record until the run's time-out.
+Magic's extraction, and so the reduced netlist, differs a little from run to
+run, which moves KLU's pivots. Every deck now keeps the sparse solver, and
+the pause loops of the osc, ring and recover benches stop after a fixed
+count. The whole run on the sparse solver has not been timed on a clean
+clone. From the transient times above it should take about 260
+CPU-minutes, under CI's 120 minutes on 8 cores but not on 2.
