@@ -748,5 +748,7 @@ which CI prints, with its reason.
 * The IIP3 stretch row is unmet on the model at tt.
 * The model has no term that moves the test frequency's offset from f0 with
   the capacitor code, as the transistors' offset does.
+* The curves of section 6 were drawn on the schematic core of commit
+  18d14d2 and have not been drawn again on the extracted core.
 * A clean-clone CI run on the sparse solver is expected to take about 260
   CPU-minutes, more than a 2-core machine can hold within CI's 120 minutes.
