@@ -186,7 +186,7 @@ npn13G2 beta is lowest).
 
 .. results begin
 
-The figures below come from ``signoff run`` on signoff/tflna.toml and signoff/core.toml (2026-12-21, commit b7925ff). Each cell holds the worst figure at that corner over the codes and mismatch samples that its row covers. The last column says whether it comes from the schematic, the extracted core, the model or the RTL.
+The figures below come from ``signoff run`` on signoff/tflna.toml and signoff/core.toml (2026-12-21, commit 05f3f50). Each cell holds the worst figure at that corner over the codes and mismatch samples that its row covers. The last column says whether it comes from the schematic, the extracted core, the model or the RTL.
 
 .. list-table::
    :header-rows: 1
@@ -203,7 +203,7 @@ The figures below come from ``signoff run`` on signoff/tflna.toml and signoff/co
      - at least 10 dB
      - 14.41 dB
      - 12.07 dB
-     - 16.33 dB
+     - 16.34 dB
      - 10.38 dB
      - extracted core
      - met
@@ -235,30 +235,30 @@ The figures below come from ``signoff run`` on signoff/tflna.toml and signoff/co
      - at least 1
      - 8.452
      - 7.698
-     - 7.9
+     - 7.897
      - 7.54
      - extracted core
      - met
    * - noise
      - at most 7 dB
-     - 5.934 dB
-     - 5.125 dB
-     - 6.866 dB
-     - 6.365 dB
+     - 5.932 dB
+     - 5.124 dB
+     - 6.864 dB
+     - 6.364 dB
      - extracted core
      - met
    * - balance
      - at least 25 dB
-     - 31.74 dB (sample 30)
-     - 31.31 dB (sample 30)
-     - 32.08 dB (sample 30)
+     - 31.73 dB (sample 30)
      - 31.3 dB (sample 30)
+     - 32.06 dB (sample 30)
+     - 31.29 dB (sample 30)
      - extracted core
      - met
    * - settle
      - at most 200 ns
      - 36.84 ns (ccode=15)
-     - 128.4 ns (ccode=15)
+     - 127.6 ns (ccode=15)
      - 24.11 ns (ccode=15)
      - no figure at ccode=15
      - extracted core
@@ -283,7 +283,7 @@ The figures below come from ``signoff run`` on signoff/tflna.toml and signoff/co
      - at least 10 dB
      - 14.41 dB
      - 12.06 dB
-     - 16.33 dB
+     - 16.34 dB
      - 10.38 dB
      - extracted core
      - met
@@ -291,16 +291,16 @@ The figures below come from ``signoff run`` on signoff/tflna.toml and signoff/co
      - at least 20 dB
      - 148.1 dB (ccode=0)
      - 156.2 dB (ccode=0)
-     - 136.4 dB (ccode=0)
+     - 141 dB (ccode=0)
      - no figure at ccode=15
      - extracted core
      - missed
    * - model_match
      - at most 0.5 dB
-     - 0.0734 dB
-     - 0.0538 dB
-     - 0.1115 dB
-     - 0.151 dB
+     - 0.0733 dB
+     - 0.0537 dB
+     - 0.1113 dB
+     - 0.1509 dB
      - model against the extracted core
      - met
    * - logic_bench
@@ -313,7 +313,7 @@ The figures below come from ``signoff run`` on signoff/tflna.toml and signoff/co
      - met
    * - logic_code
      - at most 1 LSB
-     - 0.761 LSB
+     - 0.782 LSB
      - not run
      - not run
      - not run
@@ -364,7 +364,7 @@ The figures below come from ``signoff run`` on signoff/tflna.toml and signoff/co
      - 7.625
      - 7.716
      - 7.692
-     - 7.396
+     - 7.397
      - extracted core
      - missed, stretch
    * - readout_divide
@@ -393,9 +393,9 @@ The figures below come from ``signoff run`` on signoff/tflna.toml and signoff/co
      - met
    * - settle_50ohm
      - at most 200 ns
-     - 36.66 ns (ccode=15)
-     - 116.2 ns (ccode=15)
-     - 22.7 ns (ccode=15)
+     - 36.65 ns (ccode=15)
+     - 113.1 ns (ccode=15)
+     - 22.69 ns (ccode=15)
      - no figure at ccode=15
      - extracted core
      - missed
@@ -411,14 +411,14 @@ The figures below come from ``signoff run`` on signoff/tflna.toml and signoff/co
      - 120 to 250 mV
      - 199.4 mV (ccode=0)
      - 137.4 mV (ccode=15)
-     - 234.8 mV (ccode=15)
+     - 234.9 mV (ccode=15)
      - no figure at ccode=15
      - extracted core
      - missed
    * - dac_headroom_test
      - at least 0.1 V
      - 0.2182 V (ccode=15)
-     - 0.1082 V (ccode=8)
+     - 0.1081 V (ccode=8)
      - 0.3488 V (ccode=15)
      - no figure at ccode=15
      - extracted core
@@ -433,32 +433,32 @@ The figures below come from ``signoff run`` on signoff/tflna.toml and signoff/co
      - missed
    * - readout_error
      - at most 1 %
-     - 0.3028 % (ccode=0)
-     - 0.2191 % (ccode=0)
-     - 0.2816 % (ccode=0)
+     - 0.3056 % (ccode=0)
+     - 0.2208 % (ccode=0)
+     - 0.2867 % (ccode=0)
      - no figure at ccode=15
      - extracted core
      - missed
    * - recover
      - at most 100 ns
-     - 9.022 ns
-     - 15.65 ns
-     - 7.953 ns
-     - 10.46 ns
+     - 9.017 ns
+     - 15.66 ns
+     - 7.956 ns
+     - 10.44 ns
      - extracted core
      - met
    * - bank_q
      - at least 18.5
-     - 28.55
-     - 22.88
-     - 31.28
-     - 19.81
+     - 28.54
+     - 22.87
+     - 31.27
+     - 19.8
      - Magic's extraction
      - met
    * - gain_extracted
      - at least 10 dB
-     - 14.58 dB
-     - 12.24 dB
+     - 14.59 dB
+     - 12.25 dB
      - 16.5 dB
      - 10.55 dB
      - Magic's extraction
@@ -750,5 +750,3 @@ which CI prints, with its reason.
   the capacitor code, as the transistors' offset does.
 * The curves of section 6 were drawn on the schematic core of commit
   18d14d2 and have not been drawn again on the extracted core.
-* A clean-clone CI run on the sparse solver is expected to take about 260
-  CPU-minutes, more than a 2-core machine can hold within CI's 120 minutes.

@@ -385,15 +385,13 @@ the project.
        and a fourth corner would have brought it near the 120 minutes at
        which a submission no longer lands.
      - major
-     - Partly fixed. The test-mode runs stop once their figures are
-       decided, the ring and recover benches release test once the
-       oscillation has settled, gmin stepping starts after 100 plain Newton
-       iterations in factors of three, and the chain bench's step is 10 ps.
-       With KLU in the long transients the clean-clone run at b7925ff took
-       177.9 CPU-minutes, but KLU then failed an operating point, so every
-       deck keeps the sparse solver and the run is expected near 260
-       CPU-minutes (note on CI over its 30-minute aim, ci_time in the
-       pending list).
+     - Fixed. The test-mode runs stop once their figures are decided, the
+       ring and recover benches release test once the oscillation has
+       settled, gmin stepping starts after 100 plain Newton iterations in
+       factors of three, and the chain bench's step is 10 ps. KLU was tried
+       and taken out after it failed an operating point. The clean-clone
+       run at 05f3f50 took 24.8 minutes and 166.0 CPU-minutes on 8 cores
+       (note on CI over its 30-minute aim).
      - CI time and bench time table in README
    * - V6
      - fast_hot, ccode 0, Q code 15, RF input open: the held 367 mV fell to

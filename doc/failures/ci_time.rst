@@ -124,6 +124,8 @@ run's pause loop then spun on the missing record until the run's time-out.
 Magic's extraction, and so the reduced netlist, differs a little from run to
 run, which moves KLU's pivots. Every deck now keeps the sparse solver, and
 the pause loops of the osc, ring and recover benches stop after a fixed
-count. The whole run on the sparse solver has not been timed on a clean
-clone. From the transient times above it should take about 260
-CPU-minutes, under CI's 120 minutes on 8 cores but not on 2.
+count. The clean-clone run on the sparse solver (commit 05f3f50) then took
+24.8 minutes of wall time and 166.0 CPU-minutes on 8 cores, within the 30
+minutes that CI aims at and the 200 CPU-minutes that a 2-core machine can
+hold. The machine ran nothing else during it, where other jobs shared it
+during the run at b7925ff, so the two CPU figures are not a measure of KLU.

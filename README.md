@@ -27,7 +27,7 @@ over -40 to 85 C.
 ## Results
 
 <!-- results begin -->
-The figures below were made by `signoff run` on signoff/tflna.toml and signoff/core.toml (2026-12-21, commit b7925ff). Each is the worst over the corners, codes and mismatch samples that its row covers, with where it fell and whether it comes from the schematic, the extracted core, the model or the RTL.
+The figures below were made by `signoff run` on signoff/tflna.toml and signoff/core.toml (2026-12-21, commit 05f3f50). Each is the worst over the corners, codes and mismatch samples that its row covers, with where it fell and whether it comes from the schematic, the extracted core, the model or the RTL.
 
 | Row | Worst figure | Limit | Status | Bench |
 |---|---|---|---|---|
@@ -36,33 +36,33 @@ The figures below were made by `signoff run` on signoff/tflna.toml and signoff/c
 | tune_high (binding) | 1.972 GHz (slow_hot, extracted core) | at least 1.95 GHz | met | tune |
 | tune_cover (binding) | 100 % (tt, extracted core) | at least 100 % | met | tune |
 | stability (binding) | 7.54  (slow_hot, extracted core) | at least 1  | met | stab |
-| noise (binding) | 6.866 dB (fast_hot, extracted core) | at most 7 dB | met | noise |
-| balance (binding) | 31.3 dB (slow_hot sample 30, extracted core) | at least 25 dB | met | mm |
-| settle (binding) | no figure at slow_hot ccode=15; elsewhere 166.1 ns (slow_hot ccode=8, extracted core) | at most 200 ns | missed | osc |
+| noise (binding) | 6.864 dB (fast_hot, extracted core) | at most 7 dB | met | noise |
+| balance (binding) | 31.29 dB (slow_hot sample 30, extracted core) | at least 25 dB | met | mm |
+| settle (binding) | no figure at slow_hot ccode=15; elsewhere 168 ns (slow_hot ccode=8, extracted core) | at most 200 ns | missed | osc |
 | power (binding) | 14.49 mW (tt, extracted core) | at most 16 mW | met | power |
 | function_tt (binding) | 14.41 dB (tt, extracted core) | at least 10 dB | met | chain |
 | function (binding) | 10.38 dB (slow_hot, extracted core) | at least 10 dB | met | chain |
-| ringdown (binding) | no figure at slow_hot ccode=15; elsewhere 136.4 dB (fast_hot ccode=0, extracted core) | at least 20 dB | missed | ring |
-| model_match (binding) | 0.151 dB (slow_hot, model against the extracted core) | at most 0.5 dB | met | model |
+| ringdown (binding) | no figure at slow_hot ccode=15; elsewhere 141 dB (fast_hot ccode=0, extracted core) | at least 20 dB | missed | ring |
+| model_match (binding) | 0.1509 dB (slow_hot, model against the extracted core) | at most 0.5 dB | met | model |
 | logic_bench (binding) | 0  (tt, RTL) | at most 0  | met | logic |
-| logic_code (binding) | 0.761 LSB (tt, RTL) | at most 1 LSB | met | logic |
+| logic_code (binding) | 0.782 LSB (tt, RTL) | at most 1 LSB | met | logic |
 | logic_reset (binding) | 0  (tt, RTL) | at most 0  | met | logic |
 | flow_drc (binding) | 0  (tt, routed counter) | at most 0  | met | flow |
 | flow_setup (binding) | 3.639 ns (tt, routed counter) | at least 0 ns | met | flow |
 | flow_hold (binding) | 0.1212 ns (tt, routed counter) | at least 0 ns | met | flow |
 | iip3 (stretch) | -15.86 dBm (tt, model against the extracted core) | at least -15 dBm | missed | model |
-| loaded_q (stretch) | 7.396  (slow_hot, extracted core) | at least 18  | missed | qmax |
+| loaded_q (stretch) | 7.397  (slow_hot, extracted core) | at least 18  | missed | qmax |
 | readout_divide (own) | 15.99  (slow_hot, schematic) | 15.9 to 16.1  | met | readout |
 | level_static (own) | 13.61 nA (fast_hot, schematic) | at most 100 nA | met | lshift |
 | level_delay (own) | 582 ps (slow_hot, schematic) | at most 1000 ps | met | lshift |
-| settle_50ohm (own) | no figure at slow_hot ccode=15; elsewhere 145.3 ns (slow_hot ccode=8, extracted core) | at most 200 ns | missed | osc50 |
+| settle_50ohm (own) | no figure at slow_hot ccode=15; elsewhere 147.3 ns (slow_hot ccode=8, extracted core) | at most 200 ns | missed | osc50 |
 | test_stress (own) | no figure at slow_hot ccode=15; elsewhere 1.568 V (fast_hot ccode=0, extracted core) | at most 1.6 V | missed | osc |
-| test_swing (own) | no figure at slow_hot ccode=15; elsewhere 101.5 mV (slow_hot ccode=8, extracted core) | 120 to 250 mV | missed | osc |
+| test_swing (own) | no figure at slow_hot ccode=15; elsewhere 101.3 mV (slow_hot ccode=8, extracted core) | 120 to 250 mV | missed | osc |
 | dac_headroom_test (own) | no figure at slow_hot ccode=15; elsewhere 0.1026 V (slow_hot ccode=8, extracted core) | at least 0.1 V | missed | osc |
 | dac_headroom_normal (own) | 0.04936 V (slow_hot, extracted core) | at least 0.1 V | missed | power |
-| readout_error (own) | no figure at slow_hot ccode=15; elsewhere 0.6236 % (slow_hot ccode=8, extracted core) | at most 1 % | missed | osc |
-| recover (own) | 15.65 ns (slow_cold, extracted core) | at most 100 ns | met | recover |
-| bank_q (own) | 19.81  (slow_hot, Magic's extraction) | at least 18.5  | met | core_bank |
+| readout_error (own) | no figure at slow_hot ccode=15; elsewhere 0.6259 % (slow_hot ccode=8, extracted core) | at most 1 % | missed | osc |
+| recover (own) | 15.66 ns (slow_cold, extracted core) | at most 100 ns | met | recover |
+| bank_q (own) | 19.8  (slow_hot, Magic's extraction) | at least 18.5  | met | core_bank |
 | gain_extracted (own) | 10.55 dB (slow_hot, Magic's extraction) | at least 10 dB | met | gain_drawn |
 <!-- results end -->
 
@@ -71,38 +71,36 @@ share.
 
 <!-- ci time begin -->
 
-The clean-clone run of `.ci/run` (2026-12-21, commit b7925ff) took 28.0 minutes of wall time and 177.9 CPU-minutes (user and system time of all its processes). The table gives each bench's time summed over its runs, each run from its first to its last file. A run is one ngspice thread, so this is its CPU time where no other job shared the core.
+The clean-clone run of `.ci/run` (2026-12-21, commit 05f3f50) took 24.8 minutes of wall time and 166.1 CPU-minutes (user and system time of all its processes). The table gives each bench's time summed over its runs, each run from its first to its last file. A run is one ngspice thread, so this is its CPU time where no other job shared the core.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| osc | 12 | 44.4 |
-| osc50 | 12 | 28.6 |
-| ring | 8 | 18.7 |
-| model | 4 | 14.6 |
-| mm | 120 | 14.5 |
-| stab | 4 | 14.2 |
-| recover | 4 | 8.6 |
-| tune | 4 | 7.9 |
-| qmax | 4 | 7.9 |
-| logic | 1 | 6.9 |
-| chain | 4 | 3.6 |
-| readout | 4 | 2.1 |
-| flow | 1 | 2.1 |
-| gain_drawn | 4 | 2.0 |
-| power | 4 | 1.0 |
-| noise | 4 | 0.8 |
-| gain | 4 | 0.7 |
+| osc | 12 | 38.7 |
+| osc50 | 12 | 37.8 |
+| ring | 8 | 17.0 |
+| recover | 4 | 12.3 |
+| stab | 4 | 9.0 |
+| model | 4 | 7.7 |
+| mm | 120 | 7.6 |
+| gain_drawn | 4 | 6.1 |
+| tune | 4 | 5.4 |
+| qmax | 4 | 4.7 |
+| logic | 1 | 3.8 |
+| chain | 4 | 3.3 |
+| flow | 1 | 1.5 |
+| power | 4 | 1.4 |
+| readout | 4 | 1.3 |
+| noise | 4 | 0.5 |
+| gain | 4 | 0.4 |
 | lshift | 4 | 0.2 |
 | core_bank | 4 | 0.1 |
 
 <!-- ci time end -->
 
-That run used KLU in the decks with a long transient. In the next
-clean-clone run (commit ca6f6dc) KLU failed the operating point of the ring
-bench at tt on that run's extraction of the core, so every deck now keeps
-the sparse solver, which takes about 1.8 times as long in a transient. The
-whole run on the sparse solver has not been timed on a clean clone
-(ci_time in the pending list).
+Every deck of that run keeps the sparse solver. An earlier clean-clone run
+(commit b7925ff) with KLU in the decks with a long transient took 177.9
+CPU-minutes, but KLU failed an operating point in the run after it, so KLU
+was taken out.
 
 The datasheet, doc/datasheet.rst, gives the ports, operating conditions,
 the results at each corner, the main curves, the test-mode procedure and the
