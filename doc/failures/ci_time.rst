@@ -127,5 +127,5 @@ the pause loops of the osc, ring and recover benches stop after a fixed
 count. The clean-clone run on the sparse solver (commit 05f3f50) then took
 24.8 minutes of wall time and 166.0 CPU-minutes on 8 cores, within the 30
 minutes that CI aims at and the 200 CPU-minutes that a 2-core machine can
-hold. The machine ran nothing else during it, where other jobs shared it
-during the run at b7925ff, so the two CPU figures are not a measure of KLU.
+hold. The two runs differ in more than the solver and shared the machine
+with other short jobs, so their CPU figures do not measure KLU's effect.
