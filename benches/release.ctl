@@ -9,9 +9,9 @@
 * 5 ns is over 200 mV and that of its slope in each 5 ns of the last 20 ns
 * is within 2 % of the others, or until hold_limit. The slope leaves out the
 * slow differential drift that follows the test edge, which the wave's own
-* peak-to-peak would count as swing. Vrel then takes test down with a 100 ps edge 1 ns later,
-* the release time goes to release.txt, and the run stops after_release
-* past it.
+* peak-to-peak would count as swing. Vrel then takes test down with a
+* 100 ps edge 1 ns later, the release time goes to release.txt, and the run
+* stops after_release past it.
 
 .control
 * A run whose operating point failed has no time vector; the count ends the
